@@ -1,0 +1,61 @@
+CORNER ?= tt
+RANGE ?= hi
+PYTHON ?= python3
+CONFIG := signoff/ledrail.toml
+SIMDIR := build/signoff/ledrail.sim
+
+export TMPDIR ?= /tmp
+
+.PHONY: all deps tools ctrl stress-nets sim stress test signoff check clean
+
+all: ctrl
+
+# PYTHON PACKAGES
+deps: build/.deps
+build/.deps: requirements.txt
+	@mkdir -p build
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+tools:
+	@for tool in ngspice yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; \
+	done
+	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
+
+# CONTROL LOGIC AS TRANSISTORS
+ctrl: build/ctrl/ledrail_ctrl.sp
+build/ctrl/ledrail_ctrl.v: rtl/ledrail_ctrl.sv scripts/ctrl_synth.tcl | tools
+	@mkdir -p build/ctrl
+	yosys -q -l build/ctrl/synth.log -c scripts/ctrl_synth.tcl
+build/ctrl/ledrail_ctrl.sp: build/ctrl/ledrail_ctrl.v scripts/ctrl_spice.py
+	$(PYTHON) scripts/ctrl_spice.py $< $@
+
+# STRESS MONITOR NETS
+CELLS := build/ctrl/ledrail_ctrl.sp $(addprefix spice/,phasegen.sp softstart.sp driver.sp doubler.sp tripler.sp bleeder.sp)
+stress-nets: build/stress/nets.save
+build/stress/nets.save: benches/stress.sp benches/fixture.sp spice/core.sp spice/ledrail.sp $(CELLS) scripts/stress_saves.py
+	$(PYTHON) scripts/stress_saves.py $@ benches/stress.sp $(CELLS)
+
+# SIMULATION
+sim: tools deps ctrl
+	@case "$(RANGE)" in hi|lo) ;; *) echo "error: RANGE must be hi or lo, not '$(RANGE)'" >&2; exit 1;; esac
+	@vdd=$$($(PYTHON) scripts/corner.py $(CORNER)) || exit 1; \
+	signoff sim $(CONFIG) $(RANGE) --corner $(CORNER) --samples 0 --at vdd=$$vdd
+
+stress: tools deps ctrl stress-nets
+	@vdd=$$($(PYTHON) scripts/corner.py $(CORNER)) || exit 1; \
+	signoff sim $(CONFIG) stress --corner $(CORNER) --samples 0 --at vdd=$$vdd && \
+	cat $(SIMDIR).stress/spec/stress/$(CORNER)_vdd_$$vdd/post.log
+
+# TESTS AND SIGN-OFF
+test: deps
+	$(PYTHON) -m pytest -q
+
+signoff: tools deps ctrl stress-nets
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf build

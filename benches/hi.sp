@@ -1,0 +1,4 @@
+ledrail high range at full load
+.param vdd=1.2 iload=100 range=1
+.include steady.sp
+.end

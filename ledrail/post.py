@@ -1,0 +1,164 @@
+import os
+import re
+import sys
+
+import numpy as np
+
+from ledrail import LedrailError, parse_number, power, rawfile, ripple, stress
+
+PERIOD = 20e-9
+STEADY_WINDOW = (0.6e-6, 1.0e-6)   # after the initial state has settled
+STARTUP_FINAL = (3.6e-6, 4.0e-6)   # the value the start-up rises towards
+
+# Stress windows follow the sequence in benches/stress.sp (s)
+STRESS_WINDOWS = [
+    ("startup", 0.0, 2.4e-6),
+    ("steady", 2.0e-6, 2.4e-6),
+    ("range", 2.4e-6, 4.0e-6),
+    ("pulse_noload", 4.6e-6, 6.9e-6),
+    ("pulse_load", 7.5e-6, 9.8e-6),
+    ("bleed", 10.4e-6, 30.4e-6),
+    ("restart_lo", 30.4e-6, 33.2e-6),
+]
+
+# Supply and rail branches of the top level, read from the drop across each wire
+BRANCHES = {
+    "logic": ("RWL", "vdd", "xdut.vddl"),
+    "drivers": ("RWD", "vdd", "xdut.vddd"),
+    "cells": ("RWC", "vdd", "xdut.vddc"),
+    "bleeder": ("RWB", "vdd", "xdut.vddb"),
+    "doubler_out": ("RWV", "xdut.v2d", "xdut.v2"),
+    "tripler_out": ("RWO", "xdut.outc", "out"),
+}
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise LedrailError("SIGNOFF_DIR is not set; run the bench through signoff")
+    return folder
+
+
+def applied_vdd():
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise LedrailError("SIGNOFF_VDD is not set; run the bench through signoff")
+    return parse_number(text)
+
+
+def wire_resistances(netlist):
+    """Values of the top level's RW* wires in the netlist that was simulated."""
+    with open(netlist) as handle:
+        text = handle.read()
+    body = re.search(r"^\.subckt\s+ledrail\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise LedrailError(f"{netlist}: no .subckt ledrail")
+    values = {}
+    for line in body.group(0).splitlines():
+        fields = line.split(";")[0].split()
+        if len(fields) == 4 and fields[0].upper().startswith("RW"):
+            values[fields[0].upper()] = parse_number(fields[3])
+    missing = [name for name, _, _ in BRANCHES.values() if name not in values]
+    if missing:
+        raise LedrailError(f"{netlist}: wires {', '.join(missing)} not found in .subckt ledrail")
+    return values
+
+
+def cpu_seconds(log):
+    with open(log) as handle:
+        found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", handle.read())
+    if not found:
+        raise LedrailError(f"{log}: no 'Total analysis time' line (rusage time)")
+    return float(found[-1])
+
+
+def device_count(netlist):
+    return len(stress.load_devices(netlist))
+
+
+def steady(folder, figures):
+    wave = rawfile.read(os.path.join(folder, "steady.raw"))
+    netlist = os.path.join(folder, "run.sp")
+    time = wave.time
+    start, stop = STEADY_WINDOW
+
+    vout = wave.vector("out")
+    figures["vout_v"] = power.average(time, vout, start, stop)
+    figures["ripple_mv"] = 1e3 * ripple.peak_to_peak(time, vout, PERIOD, start, stop)
+
+    p_in = power.average(time, -wave.vector("vdd") * wave.vector("i(vsup)"), start, stop)
+    p_out = power.average(time, vout * wave.vector("i(vld)"), start, stop)
+    figures["pin_mw"] = 1e3 * p_in
+    figures["pout_mw"] = 1e3 * p_out
+    figures["eff_pct"] = power.efficiency_pct(p_out, p_in)
+
+    wires = wire_resistances(netlist)
+    edges = 2 * round((stop - start) / PERIOD)
+    reverse = 0.0
+    for name, (wire, plus, minus) in BRANCHES.items():
+        current = (wave.vector(plus) - wave.vector(minus)) / wires[wire]
+        if name in ("cells", "doubler_out", "tripler_out"):
+            reverse += power.negative_charge(time, current, start, stop)
+        if name in ("logic", "drivers", "cells", "bleeder"):
+            figures[f"idd_{name}_ua"] = 1e6 * power.average(time, current, start, stop)
+    figures["qrev_fc_per_edge"] = 1e15 * reverse / edges
+
+
+def startup(folder, figures):
+    wave = rawfile.read(os.path.join(folder, "startup.raw"))
+    time = wave.time
+    vout = wave.vector("out")
+    enable = wave.vector("en")
+
+    final = power.average(time, vout, *STARTUP_FINAL)
+    half = 0.5 * applied_vdd()
+    rising = np.nonzero((enable[:-1] < half) & (enable[1:] >= half))[0]
+    if rising.size != 1:
+        raise LedrailError(f"EN crosses VDD/2 upwards {rising.size} times, the deck raises it once")
+    t_enable = time[rising[0] + 1]
+
+    above = np.nonzero((time > t_enable) & (vout >= 0.9 * final))[0]
+    if above.size == 0:
+        raise LedrailError(f"OUT never reaches 90% of its final {final:.3f} V")
+    figures["final_v"] = final
+    figures["rise_us"] = 1e6 * (time[above[0]] - t_enable)
+
+
+def stress_run(folder, figures):
+    wave = rawfile.read(os.path.join(folder, "stress.raw"))
+    devices = stress.load_devices(os.path.join(folder, "run.sp"))
+    vdd = applied_vdd()
+    whole = stress.measure(wave, devices, vdd)
+    for line in stress.table(whole, 40):
+        print(line)
+    for name, start, stop in STRESS_WINDOWS:
+        figures[f"ratio_{name}"] = stress.measure(wave, devices, vdd, start, stop).ratio
+    figures["ratio"] = whole.ratio
+    figures["junction_v"] = whole.junction_v
+    figures["forward_v"] = whole.forward_v
+
+
+BENCHES = {"hi": steady, "lo": steady, "startup": startup, "stress": stress_run}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m ledrail.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    figures = {}
+    try:
+        folder = run_folder()
+        BENCHES[argv[0]](folder, figures)
+        figures["devices"] = device_count(os.path.join(folder, "run.sp"))
+        figures["cpu_s"] = cpu_seconds(os.path.join(folder, "run.log"))
+    except LedrailError as error:
+        print(f"ledrail.post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,108 @@
+* GATES
+.subckt phasegen_inv A Y VDD VSS wn=0.5u wp=1u
+XMn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
+XMp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+.ends
+
+.subckt phasegen_nor2 A B Y VDD VSS wn=0.5u wp=2u
+XMna Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
+XMnb Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u
+XMpa m A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XMpb Y B m VDD sg13_lv_pmos w={wp} l=0.13u
+.ends
+
+* A sits at the output end of the stack
+.subckt phasegen_nand3 A B C Y VDD VSS wn=1.5u wp=1u
+XMna Y A m1 VSS sg13_lv_nmos w={wn} l=0.13u
+XMnb m1 B m2 VSS sg13_lv_nmos w={wn} l=0.13u
+XMnc m2 C VSS VSS sg13_lv_nmos w={wn} l=0.13u
+XMpa Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XMpb Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XMpc Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u
+.ends
+
+.subckt phasegen_nand2 A B Y VDD VSS wn=1u wp=1u
+XMna Y A m1 VSS sg13_lv_nmos w={wn} l=0.13u
+XMnb m1 B VSS VSS sg13_lv_nmos w={wn} l=0.13u
+XMpa Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XMpb Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+.ends
+
+* Phase enable. Set only while the phase is low (PN high), cleared at any time
+* by RUN or ALLOW low. The hold term uses EN alone, so a skew between the
+* phase and its complement cannot glitch the latch.
+.subckt phasegen_enable RUN PN EN EN_N VDD VSS
+XMna EN_N RUN m1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMnb m1 PN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMnc m1 EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMpa EN_N RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMpb EN_N PN m2 VDD sg13_lv_pmos w=0.5u l=0.13u
+XMpc m2 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMni EN EN_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMpi EN EN_N VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends
+
+.subckt phasegen_enable2 RUN ALLOW PN EN EN_N VDD VSS
+XMna EN_N RUN m1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMnb m1 ALLOW m2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMnc m2 PN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMnd m2 EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMpa EN_N RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMpb EN_N ALLOW VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMpc EN_N PN m3 VDD sg13_lv_pmos w=0.5u l=0.13u
+XMpd m3 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMni EN EN_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMpi EN EN_N VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends
+
+* Hold latch, transparent while CK is high, cleared at any time by RUN low
+.subckt phasegen_hold D RUN CK CK_N Q Q_N VDD VSS
+XMtn D CK x VSS sg13_lv_nmos w=0.3u l=0.13u
+XMtp D CK_N x VDD sg13_lv_pmos w=0.3u l=0.13u
+XMna Q_N x m1 VSS sg13_lv_nmos w=1u l=0.13u
+XMnb m1 RUN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMpa Q_N x VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMpb Q_N RUN VDD VDD sg13_lv_pmos w=2u l=0.13u    $ 4x: RUN0 low must release P1_1 as fast as P1_0
+XMfn x Q_N m2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMfck m2 CK_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMfp x Q_N m3 VDD sg13_lv_pmos w=0.3u l=0.13u
+XMfckp m3 CK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMni Q Q_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMpi Q Q_N VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends
+
+.subckt phasegen CLK RUN0 RUN1 DONE P1_0 P2_0 P1_1 P2_1 VDD VSS
+
+* CLOCK BUFFER
+Xclkin CLK clk_n VDD VSS phasegen_inv wn=0.5u wp=1u   $ small load on the 100 ohm clock line
+Xclkbuf clk_n clk VDD VSS phasegen_inv wn=1u wp=2u    $ 2x: drives one NOR input and the second stage
+
+* NON-OVERLAP LATCH
+Xnor1 clk_n p2 p1_i VDD VSS phasegen_nor2 wn=0.5u wp=0.8u
+Xnor2 clk p1 p2_i VDD VSS phasegen_nor2 wn=0.5u wp=0.8u
+Xd1a p1_i p1_n VDD VSS phasegen_inv wn=0.5u wp=1u
+Xd1b p1_n p1 VDD VSS phasegen_inv wn=1.5u wp=3u            $ 3x: fans out to both slices
+Xd2a p2_i p2_n VDD VSS phasegen_inv wn=0.5u wp=1u
+Xd2b p2_n p2 VDD VSS phasegen_inv wn=1.5u wp=3u
+
+* ENABLES
+Xen1 RUN0 p1_n en1 en1_n VDD VSS phasegen_enable
+Xen2 RUN0 p2_n en2 en2_n VDD VSS phasegen_enable
+Xen2s1 RUN0 hold_n p2_n en2s1 en2s1_n VDD VSS phasegen_enable2
+
+* SLICE 1 HOLD
+* The request carries RUN0 as well, so a stored hold is cleared in both phases.
+Xdone DONE RUN0 done_n VDD VSS phasegen_nand2 wn=0.3u wp=0.3u
+Xreq RUN1 done_n request VDD VSS phasegen_nor2 wn=0.3u wp=0.6u
+Xhold request RUN0 p1 p1_n hold hold_n VDD VSS phasegen_hold
+
+* OUTPUTS
+Xg10 RUN0 p1 en1 p1_0_n VDD VSS phasegen_nand3 wn=1.5u wp=1u   $ 3-stack NMOS at 1.5x
+Xo10 p1_0_n P1_0 VDD VSS phasegen_inv wn=1u wp=2.5u           $ matches the driver's first stage
+Xg20 RUN0 p2 en2 p2_0_n VDD VSS phasegen_nand3 wn=1.5u wp=1u
+Xo20 p2_0_n P2_0 VDD VSS phasegen_inv wn=1u wp=2.5u
+Xg11 RUN0 p1 en1 p1_1_n VDD VSS phasegen_nand3 wn=2u wp=1.3u
+Xo11 p1_1_n hold_n P1_1 VDD VSS phasegen_nand2 wn=2u wp=2.5u   $ 2x series NMOS: same fall as the inverters
+Xg21 RUN0 p2 en2s1 p2_1_n VDD VSS phasegen_nand3 wn=1.5u wp=1u
+Xo21 p2_1_n P2_1 VDD VSS phasegen_inv wn=1u wp=2.5u
+.ends

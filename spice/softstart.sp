@@ -1,0 +1,29 @@
+.subckt softstart RUN0 VDRV DONE VDD VSS
+
+* RUN0 INVERTER
+XMPI RUNB RUN0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMNI RUNB RUN0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* HEADER
+* The header slews VDRV as a Miller integrator: the sink pulls a near-constant current out of
+* GATE, which sits on its plateau while CM carries that current, so VDRV ramps at I/CM
+* whatever the drivers draw.
+XMPH VDRV GATE VDD VDD sg13_lv_pmos w=96u l=0.13u ng=24   ; about 25 ohm once fully on
+XCM GATE VDRV cap_cmim w=26u l=26u                          ; 1 pF
+XRS GATE SINK VSS rhigh w=0.5u l=200u                        ; about 600 kohm, 1 uA at the plateau
+XMNS SINK RUN0 VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* PARKING
+XMPR GATE RUN0 VDD VDD sg13_lv_pmos w=2u l=0.13u            ; header off while RUN0 is low
+XMNC VDRV RUNB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2        ; drivers' supply pulled down at once
+
+* RAMP DONE
+* Skewed inverter trips only once GATE is near VSS, after VDRV has reached VDD
+XMPD DETB GATE VDD VDD sg13_lv_pmos w=0.15u l=2u
+XMND DETB GATE VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMPB DONEB DETB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMNB DONEB DETB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPO DONE DONEB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMNO DONE DONEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+.ends softstart
