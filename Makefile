@@ -2,7 +2,7 @@ CORNER ?= tt
 RANGE ?= hi
 PYTHON ?= python3
 CONFIG := signoff/ledrail.toml
-SIMDIR := build/signoff/ledrail.sim
+SIMDIR := build/sim
 
 export TMPDIR ?= /tmp
 
@@ -41,12 +41,12 @@ build/stress/nets.save: benches/stress.sp benches/fixture.sp spice/core.sp spice
 sim: tools deps ctrl
 	@case "$(RANGE)" in hi|lo) ;; *) echo "error: RANGE must be hi or lo, not '$(RANGE)'" >&2; exit 1;; esac
 	@vdd=$$($(PYTHON) scripts/corner.py $(CORNER)) || exit 1; \
-	signoff sim $(CONFIG) $(RANGE) --corner $(CORNER) --samples 0 --at vdd=$$vdd
+	signoff sim $(CONFIG) $(RANGE) --corner $(CORNER) --samples 0 --at vdd=$$vdd --out $(SIMDIR)/$(RANGE)-$(CORNER)
 
 stress: tools deps ctrl stress-nets
 	@vdd=$$($(PYTHON) scripts/corner.py $(CORNER)) || exit 1; \
-	signoff sim $(CONFIG) stress --corner $(CORNER) --samples 0 --at vdd=$$vdd && \
-	cat $(SIMDIR).stress/spec/stress/$(CORNER)_vdd_$$vdd/post.log
+	signoff sim $(CONFIG) stress --corner $(CORNER) --samples 0 --at vdd=$$vdd --out $(SIMDIR)/stress-$(CORNER) && \
+	cat $(SIMDIR)/stress-$(CORNER)/spec/stress/$(CORNER)_vdd_$$vdd/post.log
 
 # TESTS AND SIGN-OFF
 test: deps

@@ -57,12 +57,12 @@ XMpi EN EN_N VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * Hold latch, transparent while CK is high, cleared at any time by RUN low
 .subckt phasegen_hold D RUN CK CK_N Q Q_N VDD VSS
-XMtn D CK x VSS sg13_lv_nmos w=0.3u l=0.13u
+XMtn D CK x VSS sg13_lv_nmos w=0.3u l=0.13u    ; minimum: the hold is not timing critical
 XMtp D CK_N x VDD sg13_lv_pmos w=0.3u l=0.13u
 XMna Q_N x m1 VSS sg13_lv_nmos w=1u l=0.13u
 XMnb m1 RUN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMpa Q_N x VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMpb Q_N RUN VDD VDD sg13_lv_pmos w=2u l=0.13u    $ 4x: RUN0 low must release P1_1 as fast as P1_0
+XMpb Q_N RUN VDD VDD sg13_lv_pmos w=2u l=0.13u    ; 4x: RUN0 low must release P1_1 as fast as P1_0
 XMfn x Q_N m2 VSS sg13_lv_nmos w=0.3u l=0.13u
 XMfck m2 CK_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMfp x Q_N m3 VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -74,35 +74,40 @@ XMpi Q Q_N VDD VDD sg13_lv_pmos w=1u l=0.13u
 .subckt phasegen CLK RUN0 RUN1 DONE P1_0 P2_0 P1_1 P2_1 VDD VSS
 
 * CLOCK BUFFER
-Xclkin CLK clk_n VDD VSS phasegen_inv wn=0.5u wp=1u   $ small load on the 100 ohm clock line
-Xclkbuf clk_n clk VDD VSS phasegen_inv wn=1u wp=2u    $ 2x: drives one NOR input and the second stage
+Xclkin CLK clk_n VDD VSS phasegen_inv wn=0.5u wp=1u   ; small load on the 100 ohm clock line
+Xclkbuf clk_n clk VDD VSS phasegen_inv wn=1u wp=2u    ; 2x: drives one NOR input and the second stage
 
 * NON-OVERLAP LATCH
-Xnor1 clk_n p2 p1_i VDD VSS phasegen_nor2 wn=0.5u wp=0.8u
+Xnor1 clk_n p2 p1_i VDD VSS phasegen_nor2 wn=0.5u wp=0.8u   ; weak pull-up sets the 150 ps gap
 Xnor2 clk p1 p2_i VDD VSS phasegen_nor2 wn=0.5u wp=0.8u
-Xd1a p1_i p1_n VDD VSS phasegen_inv wn=0.5u wp=1u
-Xd1b p1_n p1 VDD VSS phasegen_inv wn=1.5u wp=3u            $ 3x: fans out to both slices
+Xd1a p1_i p1_n VDD VSS phasegen_inv wn=0.5u wp=1u          ; 1x: light load on the NOR
+Xd1b p1_n p1 VDD VSS phasegen_inv wn=1.5u wp=3u            ; 3x: fans out to both slices
 Xd2a p2_i p2_n VDD VSS phasegen_inv wn=0.5u wp=1u
 Xd2b p2_n p2 VDD VSS phasegen_inv wn=1.5u wp=3u
 
 * ENABLES
+* The hold only changes while P1 is high, so the slice 1 P2 enable, although
+* cleared at any time, never cuts a P2_1 pulse.
 Xen1 RUN0 p1_n en1 en1_n VDD VSS phasegen_enable
 Xen2 RUN0 p2_n en2 en2_n VDD VSS phasegen_enable
 Xen2s1 RUN0 hold_n p2_n en2s1 en2s1_n VDD VSS phasegen_enable2
 
 * SLICE 1 HOLD
 * The request carries RUN0 as well, so a stored hold is cleared in both phases.
-Xdone DONE RUN0 done_n VDD VSS phasegen_nand2 wn=0.3u wp=0.3u
+Xdone DONE RUN0 done_n VDD VSS phasegen_nand2 wn=0.3u wp=0.3u   ; minimum: off the phase path
 Xreq RUN1 done_n request VDD VSS phasegen_nor2 wn=0.3u wp=0.6u
+* RUN1 or DONE moving within a few ps of P1 falling can leave a short low
+* glitch on P1_1 before the hold settles, because the hold latch closes as
+* the P1 term falls.
 Xhold request RUN0 p1 p1_n hold hold_n VDD VSS phasegen_hold
 
 * OUTPUTS
-Xg10 RUN0 p1 en1 p1_0_n VDD VSS phasegen_nand3 wn=1.5u wp=1u   $ 3-stack NMOS at 1.5x
-Xo10 p1_0_n P1_0 VDD VSS phasegen_inv wn=1u wp=2.5u           $ matches the driver's first stage
+Xg10 RUN0 p1 en1 p1_0_n VDD VSS phasegen_nand3 wn=1.5u wp=1u   ; 3-stack NMOS at 1.5x
+Xo10 p1_0_n P1_0 VDD VSS phasegen_inv wn=1u wp=2.5u           ; matches the driver's first stage
 Xg20 RUN0 p2 en2 p2_0_n VDD VSS phasegen_nand3 wn=1.5u wp=1u
 Xo20 p2_0_n P2_0 VDD VSS phasegen_inv wn=1u wp=2.5u
-Xg11 RUN0 p1 en1 p1_1_n VDD VSS phasegen_nand3 wn=2u wp=1.3u
-Xo11 p1_1_n hold_n P1_1 VDD VSS phasegen_nand2 wn=2u wp=2.5u   $ 2x series NMOS: same fall as the inverters
+Xg11 RUN0 p1 en1 p1_1_n VDD VSS phasegen_nand3 wn=2u wp=1.3u   ; 1.3x: the NAND2 input loads it more than an inverter
+Xo11 p1_1_n hold_n P1_1 VDD VSS phasegen_nand2 wn=2u wp=2.5u   ; 2x series NMOS: same fall as the inverters
 Xg21 RUN0 p2 en2s1 p2_1_n VDD VSS phasegen_nand3 wn=1.5u wp=1u
 Xo21 p2_1_n P2_1 VDD VSS phasegen_inv wn=1u wp=2.5u
 .ends

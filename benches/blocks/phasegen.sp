@@ -5,6 +5,8 @@ phasegen block testbench
 .param vdd=1.2
 .temp 27
 .option reltol=1e-4 method=gear
+* Other corners: mos_ss with vdd=1.08 and .temp -40, mos_ff with vdd=1.32
+* and .temp 125.
 
 * SCHEDULE
 * Cycle k starts at tc(k), the 50% point of the CLK source's rising edge. The
@@ -80,6 +82,8 @@ shell rm -f phasegen_listing.txt
 save v(vdd) v(cks) v(p1_0) v(p2_0) v(xpg.p1) v(xpg.p2) v(xpg.p1_n) v(xpg.p2_n)
 tran 20p 85n
 let vh = 0.5*v(vdd)[0]
+let c2 = -1
+meas tran c2 when v(cks)=$&vh rise=3 > /dev/null
 let c3 = -1
 meas tran c3 when v(cks)=$&vh rise=4 > /dev/null
 let p1r = -1
@@ -98,11 +102,11 @@ let gap2a = -1
 meas tran gap2a when v(xpg.p2)=$&vh fall=1 td=$&gap1b > /dev/null
 let gap2b = -1
 meas tran gap2b when v(xpg.p1_n)=$&vh fall=1 td=$&gap2a > /dev/null
-if c3 lt 0 | p1r lt 0 | p1f lt 0 | p2r lt 0 | p2f lt 0 | gap1a lt 0 | gap1b lt 0 | gap2a lt 0 | gap2b lt 0
+if c2 lt 0 | c3 lt 0 | p1r lt 0 | p1f lt 0 | p2r lt 0 | p2f lt 0 | gap1a lt 0 | gap1b lt 0 | gap2a lt 0 | gap2b lt 0
   echo "error: phases not found in the first run"
   quit 1
 end
-let period = 20e-9
+let period = c3 - c2
 let x = (p1r + p1f)/2 - c3
 set off_p1 = "$&x"
 let x = gap1a + 0.25*(gap1b - gap1a) - c3
@@ -140,8 +144,6 @@ let period = c1 - c0
 * STEADY STATE
 * Cycle 5 has both slices switching, with DONE low.
 let c5 = c0 + 5*period
-let width = vector(4)
-let index = 0
 foreach out p1_0 p2_0 p1_1 p2_1
   let t10r = -1
   meas tran t10r when v($out)=$&v10 rise=1 td=$&c5 > /dev/null
@@ -165,8 +167,6 @@ foreach out p1_0 p2_0 p1_1 p2_1
   echo {$out}_fall_ps = $&x
   let x = (tf - tr)*1e9
   echo {$out}_high_ns = $&x
-  let width[index] = tf - tr
-  let index = index + 1
 end
 
 * GAPS
@@ -248,7 +248,7 @@ if ta lt 0 | tb lt 0 | tc lt 0 | td lt 0
   quit 1
 end
 let event = vector(11)
-let event[0] = -1
+let x = -1
 meas tran x when v(done)=$&vh rise=1 > /dev/null
 let event[0] = x
 let index = 1
