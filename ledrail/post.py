@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from ledrail import LedrailError, parse_number, power, rawfile, ripple, stress
+from ledrail import LedrailError, parse_number, power, pulses, rawfile, ripple, stress
 
 PERIOD = 20e-9
 STEADY_WINDOW = (0.6e-6, 1.0e-6)   # after the initial state has settled
@@ -12,6 +12,7 @@ STARTUP_FINAL = (3.6e-6, 4.0e-6)   # the value the start-up rises towards
 
 # Stress windows follow the sequence in benches/stress.sp (s)
 STRESS_WINDOWS = [
+    ("first_us", 0.3e-6, 1.3e-6),
     ("startup", 0.0, 2.4e-6),
     ("steady", 2.0e-6, 2.4e-6),
     ("range", 2.4e-6, 4.0e-6),
@@ -20,6 +21,9 @@ STRESS_WINDOWS = [
     ("bleed", 10.4e-6, 30.4e-6),
     ("restart_lo", 30.4e-6, 33.2e-6),
 ]
+
+FLYING_NODES = ["xdut.a0", "xdut.b0", "xdut.a1", "xdut.b1",
+                "xdut.xcore.c0", "xdut.xcore.d0", "xdut.xcore.c1", "xdut.xcore.d1"]
 
 # Supply and rail branches of the top level, read from the drop across each wire
 BRANCHES = {
@@ -136,6 +140,18 @@ def stress_run(folder, figures):
     figures["ratio"] = whole.ratio
     figures["junction_v"] = whole.junction_v
     figures["forward_v"] = whole.forward_v
+
+    # Lowest flying node during the start-up from zero
+    time = wave.time
+    _, start, stop = next(window for window in STRESS_WINDOWS if window[0] == "startup")
+    inside = (time >= start) & (time <= stop)
+    figures["flying_min_v"] = min(float(np.min(wave.vector(node)[inside])) for node in FLYING_NODES)
+
+    # No phase pulse may be cut short while run0 stays high
+    run0 = wave.vector("xdut.run0")
+    for phase in ("p1_0", "p2_0", "p1_1", "p2_1"):
+        shortest = pulses.shortest_pulse(time, wave.vector(f"xdut.{phase}"), 0.5 * vdd, run0)
+        figures[f"shortest_{phase}_ns"] = 1e9 * shortest
 
 
 BENCHES = {"hi": steady, "lo": steady, "startup": startup, "stress": stress_run}

@@ -24,6 +24,9 @@ XCORE P1_0 P2_0 P1_1 P2_1 OUTC V2 VDRV VSS core
 XBLD OUT V2 VDDB VSS bleeder
 XCV2 V2 VSS cap_cmim w=121u l=121u     ; 22 pF, steps V2 down by the same fraction as OUT at a park
 XCOUT OUT VSS cap_cmim w=163u l=163u   ; 40 pF
+* A parked cell flips its latch part-way up the soft-start ramp and drives its bottom plate
+* back into VDRV, which the Miller-coupled header cannot sink. The reservoir takes that charge.
+XCDRV VDRV VSS cap_cmim w=115u l=115u  ; 20 pF
 
 * PARASITIC ESTIMATES
 * MIM bottom plates of the doubler's capacitors, 0.5% of C

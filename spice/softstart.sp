@@ -10,7 +10,7 @@ XMNI RUNB RUN0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * whatever the drivers draw.
 XMPH VDRV GATE VDD VDD sg13_lv_pmos w=96u l=0.13u ng=24   ; about 25 ohm once fully on
 XCM GATE VDRV cap_cmim w=26u l=26u                          ; 1 pF
-XRS GATE SINK VSS rhigh w=0.5u l=200u                        ; about 600 kohm, 1 uA at the plateau
+XRS GATE SINK VSS rhigh w=0.5u l=150u                        ; about 450 kohm, 1.5 uA at the plateau
 XMNS SINK RUN0 VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * PARKING
