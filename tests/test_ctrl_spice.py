@@ -53,16 +53,24 @@ def test_cell_definitions_copied(tmp_path):
 
 # BROKEN NETLISTS
 
-@pytest.mark.parametrize("case, message", [
-    ("ctrl_unknown_cell.v", "cell sg13g2_nand2_1 of instance _1_ is not in"),
-    ("ctrl_unknown_pin.v", "pin B of instance _1_ (sg13g2_inv_1) is not a pin of sg13g2_inv_1"),
-    ("ctrl_constant.v", "constant 1'b1 left in the netlist"),
-    ("ctrl_undriven.v", "net a_floating is undriven"),
-    ("ctrl_unparsed.v", "cannot parse statement: asign a_n = _0_"),
+# Each broken netlist is the good one with one slip
+@pytest.mark.parametrize("good, bad, message", [
+    ("sg13g2_inv_1 _1_ (", "sg13g2_nand2_1 _1_ (", "cell sg13g2_nand2_1 of instance _1_ is not in"),
+    (".A(a),", ".B(a),", "pin B of instance _1_ (sg13g2_inv_1) is not a pin of sg13g2_inv_1"),
+    (".D(a_n),", ".D(1'b1),", "constant 1'b1 left in the netlist"),
+    (".A(a),", ".A(a_floating),", "net a_floating is undriven"),
+    ("assign a_n = _0_;", "asign a_n = _0_;", "cannot parse statement: asign a_n = _0_"),
 ])
-def test_broken_netlist_fails(tmp_path, case, message):
+def test_broken_netlist_fails(tmp_path, good, bad, message):
+    text = (CASES / "ctrl_two_cells.v").read_text()
+    assert text.count(good) == 1
+    text = text.replace(good, bad)
+    if "a_floating" in bad:
+        text = text.replace("  wire a_n;", "  wire a_n;\n  wire a_floating;")
+    verilog = tmp_path / "broken.v"
+    verilog.write_text(text)
     output = tmp_path / "broken.sp"
-    result = run_converter(CASES / case, output)
+    result = run_converter(verilog, output)
     assert result.returncode != 0
     assert message in result.stderr
     assert not output.exists()
