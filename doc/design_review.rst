@@ -21,9 +21,10 @@ named run; everything else is the hand estimate of the review.
      - high
      - ``softstart`` ramps the drivers' supply VDRV from zero over about 1 us after every release
        of EN (Miller-integrator header), so each crossing moves its nodes by a small step.
-     - ``stress`` bench, window ``startup`` (0 to 2.4 us) at every corner. At tt the doubler and
-       tripler cells peak at 0.98 VDD in that window. The fast and hot start-up at 1.08 V outside
-       CI is not run yet.
+     - ``stress`` bench, windows ``first_us`` and ``startup`` at every corner, with the lowest
+       flying-node voltage (``flying_min_v``). In the sign-off run the cells peak at 0.98 VDD (tt),
+       0.99 VDD (slow) and 0.98 VDD (fast) there. The fast and hot start-up at 1.08 V outside CI is
+       not run yet.
    * - R2
      - A parked slice latches one node on its output rail. Restarting it kicks that node one VDD
        above its rail (1.5 to 2.5 V across the switches).
@@ -64,7 +65,8 @@ named run; everything else is the hand estimate of the review.
      - Steady-state stress is already about 1.05 VDD, leaving 5% for edge overshoot.
      - medium
      - The budget states 1.05 VDD in steady state.
-     - ``stress`` bench prints ``ratio_steady`` (2.0 to 2.4 us) apart from the mode changes.
+     - ``stress`` bench prints ``ratio_steady`` (2.0 to 2.4 us) apart from the mode changes. In the
+       sign-off run it is 1.18 at tt, set by the logic, while the cells stay at 0.98 VDD.
    * - R8
      - A run1 edge from a flip-flop cannot be placed in the tens of picoseconds of the phase
        gap at every corner, so a slice enable would cut a pulse short.
@@ -72,7 +74,9 @@ named run; everything else is the hand estimate of the review.
      - ``phasegen`` holds a per-phase enable latch that changes only while its phase is low.
        The control only synchronises EN and RNG.
      - ``benches/blocks/phasegen.sp`` at tt, ss and ff: no pulse shorter than 9.6 ns and no
-       overlap of P1_1 and P2_1. The control's own bench is not built yet.
+       overlap of P1_1 and P2_1. The ``stress`` bench prints the shortest pulse of each phase
+       while run0 is high (9.66 ns at slow in the sign-off run). The control's own bench is not
+       built yet.
    * - S1
      - EN pulsed low for 200 ns at no load with the rails up. The parked cells hold one VDD too
        much on one capacitor. As the soft-start swing grows, the latch flips only when the swing
@@ -80,10 +84,11 @@ named run; everything else is the hand estimate of the review.
      - high
      - Not fixed yet. Suggested: discharge OUT to V2 and V2 to VDD before the ramp, and hold
        run0 until both are within a threshold.
-     - ``stress`` bench, window ``pulse_noload``. At tt the flip shows in the doubler at a
-       swing of about 0.8 V. The cells stay at 1.04 VDD, but the flipping capacitor drives its
-       bottom plate above VDRV and pushes VDRV to 1.51 V, so the drivers reach 1.33 VDD. Listed
-       under the stress row in ``signoff/pending``.
+     - ``stress`` bench, windows ``pulse_noload`` and ``pulse_load``. In the sign-off run at tt
+       the flip shows in the doubler at a swing of about 0.8 V and puts 1.12 VDD across its
+       switches, and after the pulse under load a tripler node forward-biases its OUT n-well by
+       0.89 V. The 20 pF VDRV reservoir keeps the flip out of the drivers (see
+       ``doc/failures.rst``). Listed under the stress row in ``signoff/pending``.
    * - S2
      - Enabling in the low range sends slice 1 straight to its hold, with C1 still on the wrong
        rail. Leaving the hold then puts nearly 2 VDD across the tripler.
@@ -91,4 +96,4 @@ named run; everything else is the hand estimate of the review.
      - Slice 1 keeps switching until the soft start reports DONE, whatever RUN1 says, and
        only then may it enter the hold.
      - ``stress`` bench: EN raised in the low range 20 us into the bleed-down, then RNG high
-       (window ``restart_lo``). At tt the cells stay at 1.05 VDD there.
+       (window ``restart_lo``). In the sign-off run at tt the cells stay at 1.05 VDD there.

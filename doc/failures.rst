@@ -6,7 +6,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 Reverse charge at the plate crossings
 -------------------------------------
 
-The first whole-pump run at tt (hi bench, 100 uA) delivered 3.41 V at 63.6% efficiency, but the
+The first whole-pump run at tt (``make sim``, hi bench, 100 uA) delivered 3.41 V at 63.6% efficiency, but the
 drivers drew 329 uA where the charge balance asks for 200 uA. The rail currents showed about
 0.39 pC flowing back out of V2 and out of OUT at every edge, against about 1 pC delivered.
 
@@ -22,7 +22,7 @@ edge rates, or separate gate clocks for the selector) can be measured against it
 VDRV pushed above VDD by a latch flip during a restart
 ------------------------------------------------------
 
-The first stress run at tt pulsed EN low for 200 ns at no load. After the restart, at a soft-start
+The first stress run at tt (``make stress``) pulsed EN low for 200 ns at no load. After the restart, at a soft-start
 swing of about 0.8 V, VDRV rose to 1.51 V and the drivers of the doubler saw 1.33 VDD.
 
 Cause. Parked with both plates low, each cell keeps one node on its output rail, so that
@@ -35,8 +35,9 @@ VDRV, and VDRV had only about 1 pF of its own.
 Fix. A 20 pF VDRV reservoir in the top level. In a scratch run of the same sequence at tt (a
 whole-pump deck started from the hi bench's initial state, EN low from 0.31 to 0.51 us at no
 load, 2.6 us) VDRV stayed at or below 1.20 V and the four bottom plates probed (A0, B0, C0, D0)
-stayed between -0.26 V and 1.22 V. The flip itself is still there, so the discharge of the rails
-before a restart stays open.
+stayed between -0.26 V and 1.22 V. The flip itself is still there: in the sign-off run that
+followed, the drivers stayed within 1.07 VDD at every corner, but at tt the flip now puts
+1.12 VDD across the doubler's switches. The discharge of the rails before a restart stays open.
 
 Coupling spikes on stack nodes in the logic
 -------------------------------------------
@@ -50,5 +51,5 @@ charge and overlap capacitance pull the floating stack node about 0.4 V below VS
 tens of picoseconds, so the device above sees VDD plus that spike across drain and source. The
 kit's sg13g2_dfrbpq_1 does the same on its clock and reset edges.
 
-Fix. None yet. The doubler and tripler cells, which the technique protects, stay at 1.054 VDD.
-The stress row stays on the pending list with this cause.
+Fix. None yet. In the sign-off run the logic sets the stress figure at every corner (1.36 VDD at
+tt, 1.43 at slow, 1.27 at fast). The stress row stays on the pending list with this cause.

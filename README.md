@@ -18,12 +18,68 @@ two equal slices, so RNG selects one slice (low range, 20 uA) or both (high rang
   +------------------ 1 Mohm ----------------- V2 ----------------------- 1 Mohm -----------------------+ bleeder
 ```
 
+## Pins and blocks
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | core supply, 1.08 to 1.32 V |
+| VSS | ground | ground and p-substrate |
+| CLK | input | 50 MHz clock, 0 to VDD, must run while EN is high |
+| EN | input | high runs the pump through the soft start; low stops it at once and parks every driver low |
+| RNG | input | high runs both slices (100 uA); low runs slice 0 and holds slice 1 in the P1 state (20 uA) |
+| OUT | output | 3VDD rail, at least 2.8 V |
+
+EN must stay low until VDD is inside its range. EN and RNG are asynchronous to CLK.
+
+| Block | File | Ports |
+|---|---|---|
+| ledrail_ctrl | `rtl/ledrail_ctrl.sv` | clk en rng run0 run1 |
+| phasegen | `spice/phasegen.sp` | CLK RUN0 RUN1 DONE P1_0 P2_0 P1_1 P2_1 VDD VSS |
+| softstart | `spice/softstart.sp` | RUN0 VDRV DONE VDD VSS |
+| driver | `spice/driver.sp` | IN OUT VDRV VSS |
+| doubler | `spice/doubler.sp` | A B V2 VDD VSS |
+| tripler | `spice/tripler.sp` | C D OUT V2 VSS |
+| core | `spice/core.sp` | P1_0 P2_0 P1_1 P2_1 OUT V2 VDRV VSS |
+| bleeder | `spice/bleeder.sp` | OUT V2 VDD VSS |
+| ledrail | `spice/ledrail.sp` | CLK EN RNG OUT VDD VSS |
+
+The soft start reports DONE once its ramp has finished. Until then slice 1 keeps switching
+whatever RNG says, so it never enters its hold with a node on the wrong rail. The top level
+carries a 22 pF V2 reservoir, a 40 pF output capacitor and a 20 pF VDRV reservoir, and one
+small wire resistance in each supply and rail branch, which the testbenches use to split the
+supply current by block.
+
 ## Results
 
-All figures are from the schematic (no block is drawn yet). The sign-off column names the run
-that made each figure.
+The figures come from the CI sign-off run of 2026-12-24 (`signoff run signoff/ledrail.toml`
+in a fresh clone at commit 29fcc36, 1263 s of wall time on 8 cores), schematic netlists with
+estimated wire loads and MIM bottom plates. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C, res wcs, cap bcs) and fast (ff, 1.32 V, 125 C, res bcs, cap wcs). A row marked at
+1.08 V runs each corner at VDD 1.08 V.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| vout_typ, output at 100 uA, high range | at least 2.8 V | 3.414 V | | | met |
+| vout_hi, output at 100 uA, high range, 1.08 V | at least 2.8 V | 3.046 V | 3.024 V | 3.062 V | met |
+| vout_lo, output at 20 uA, low range, 1.08 V | at least 2.8 V | 3.130 V | 3.116 V | 3.138 V | met |
+| stress, worst \|Vgs\|, \|Vgd\|, \|Vds\| over VDD | at most 1.1 | 1.361 | 1.432 | 1.270 | pending |
+| ripple_hi, 100 uA | at most 40 mV | 13.5 mV | 13.5 mV | 14.0 mV | met |
+| ripple_lo, 20 uA | at most 40 mV | 5.5 mV | 5.8 mV | 5.8 mV | met |
+| ripple_mismatch, 8 fixed-seed samples | at most 40 mV | 13.6 to 14.1 mV | | | met |
+| rise, zero to 90% under 100 uA | at most 3 us | 1.35 us | 2.31 us | 0.79 us | met |
+| efficiency at 100 uA | at least 60% | 63.7% | | | met |
+| power, supply at 100 uA | at most 1.0 mW | 0.536 mW | | | met |
+| efficiency_stretch | at least 70% | 63.7% | | | stretch, missed |
+| ripple_stretch | at most 20 mV | 13.5 mV | | | stretch, met |
+| model, against the transistors | at most 3% | | | | pending, not built |
+| ctrl_bench, ctrl_reset | 0 | | | | pending, not built |
+| ctrl_setup, ctrl_hold, ctrl_route | slack 0 ns or more, 0 violations | | | | pending, not built |
+
+At tt and 100 uA the hi bench splits the 446 uA drawn from VDD as drivers and soft start
+328 uA, doubler refill 101 uA and phase generator with control 18 uA, while the bleeder returns
+1 uA. The reverse charge through the cells' rails is 770 fC per edge. The stress figure comes
+from the logic at every corner. The doubler and tripler cells stay within 1.06 VDD except after
+a 200 ns EN pulse, as `signoff/pending` and `doc/design_review.rst` describe.
 
 Only `SIGNOFF PASS` is a sign-off. While a row or part stands in `signoff/pending` the last line
 of the sign-off run is `SIGNOFF OPEN`, and no release is cut.
@@ -44,6 +100,7 @@ Both work on a fresh clone. The Makefile installs the Python packages that it ne
 |---|---|
 | `make sim CORNER=slow RANGE=hi` | runs the whole pump at one corner (tt, slow or fast, from `signoff/ledrail.limits.toml`) in one range (hi at 100 uA, lo at 20 uA), and prints Vout, ripple, efficiency, supply power, the supply current by block, the device count and the CPU time |
 | `make stress CORNER=tt` | runs the stress deck and prints the worst \|Vgs\|, \|Vgd\| and \|Vds\| of every device, the junction voltages and the ratio to the supply |
+| `make stress-nets` | writes the list of every device net that the stress deck saves (`build/stress/nets.save`) |
 | `make ctrl` | synthesises `rtl/ledrail_ctrl.sv` to sg13g2 standard cells and writes `build/ctrl/ledrail_ctrl.sp` |
 | `make test` | runs the Python tests |
 | `make signoff` | runs `signoff run signoff/ledrail.toml` whole |
