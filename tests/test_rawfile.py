@@ -3,13 +3,12 @@ import os
 import numpy as np
 import pytest
 
+from generated import FOLDER
 from ledrail import LedrailError, rawfile
-
-CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def case(name):
-    return os.path.join(CASES, name)
+    return os.path.join(FOLDER, name)
 
 
 # GOOD FILES

@@ -5,13 +5,14 @@ import sys
 import numpy as np
 import pytest
 
+from generated import FOLDER
 from ledrail import LedrailError, rawfile
 from ledrail.stress import load_devices, measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 TOP = os.path.join(CASES, "stress_top.sp")
-RAW = os.path.join(CASES, "stress.raw")
+RAW = os.path.join(FOLDER, "stress.raw")
 
 
 class Wave:

@@ -46,8 +46,8 @@ def ascii_plot(title, columns):
     return text.encode("ascii")
 
 
-def save(name, content):
-    with open(os.path.join(HERE, name), "wb") as handle:
+def save(folder, name, content):
+    with open(os.path.join(folder, name), "wb") as handle:
         handle.write(content)
 
 
@@ -63,30 +63,30 @@ def pump_columns(scale):
     }
 
 
-def raw_cases():
+def raw_cases(folder):
     # the earlier plot holds different numbers, so a reader that takes the first plot is caught
     first = binary_plot(f"{TITLE} (first plot)", pump_columns(5.0))
     last = binary_plot(f"{TITLE} (last plot)", pump_columns(1.0))
-    save("pump_binary.raw", first + last)
-    save("pump_ascii.raw", ascii_plot(TITLE, pump_columns(1.0)))
+    save(folder, "pump_binary.raw", first + last)
+    save(folder, "pump_ascii.raw", ascii_plot(TITLE, pump_columns(1.0)))
 
     # cut inside the data of a single plot
     single = binary_plot(f"{TITLE} (truncated)", pump_columns(1.0))
-    save("truncated.raw", single[: len(single) - 100])
+    save(folder, "truncated.raw", single[: len(single) - 100])
 
     garbled = binary_plot(f"{TITLE} (garbled)", pump_columns(1.0))
-    save("garbled.raw", garbled.replace(b"No. Variables: 4", b"No. Variables: four"))
+    save(folder, "garbled.raw", garbled.replace(b"No. Variables: 4", b"No. Variables: four"))
 
     missing = binary_plot(f"{TITLE} (no point count)", pump_columns(1.0))
-    save("missing_points.raw", missing.replace(b"No. Points: 41\n", b""))
+    save(folder, "missing_points.raw", missing.replace(b"No. Points: 41\n", b""))
 
     complex_plot = binary_plot(f"{TITLE} (complex flag)", pump_columns(1.0))
-    save("complex.raw", complex_plot.replace(b"Flags: real", b"Flags: complex"))
+    save(folder, "complex.raw", complex_plot.replace(b"Flags: real", b"Flags: complex"))
 
 
 # STRESS CASE
 
-def stress_case():
+def stress_case(folder):
     # one sample a nanosecond, each event lifts one net for a single sample
     points = 11
     time = np.arange(points) * 1e-9
@@ -103,19 +103,24 @@ def stress_case():
     columns["v(mid)"][5] = 2.6
     columns["v(out)"][8] = -0.3
     columns["v(xb.nw)"][9] = 3.0
-    save("stress.raw", binary_plot(TITLE, columns))
+    save(folder, "stress.raw", binary_plot(TITLE, columns))
 
 
 # NGSPICE OUTPUT
 
-def ngspice_case():
+def ngspice_case(folder):
     # ngspice writes the deck's title line into the raw file's Title: line
     deck = os.path.join(HERE, "ngspice_rc.sp")
-    subprocess.run(["ngspice", "-b", deck], cwd=HERE, check=True, stdout=subprocess.DEVNULL)
+    subprocess.run(["ngspice", "-b", deck], cwd=folder, check=True, stdout=subprocess.DEVNULL)
+
+
+def write_all(folder):
+    raw_cases(folder)
+    stress_case(folder)
+    ngspice_case(folder)
 
 
 if __name__ == "__main__":
-    raw_cases()
-    stress_case()
-    if "--no-ngspice" not in sys.argv:
-        ngspice_case()
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_cases.py FOLDER")
+    write_all(sys.argv[1])
