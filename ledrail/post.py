@@ -115,17 +115,17 @@ def startup(folder, figures):
     enable = wave.vector("en")
 
     final = power.average(time, vout, *STARTUP_FINAL)
-    half = 0.5 * applied_vdd()
-    rising = np.nonzero((enable[:-1] < half) & (enable[1:] >= half))[0]
-    if rising.size != 1:
-        raise LedrailError(f"EN crosses VDD/2 upwards {rising.size} times, the deck raises it once")
-    t_enable = time[rising[0] + 1]
+    rises = pulses.crossings(time, enable, 0.5 * applied_vdd(), True)
+    if rises.size != 1:
+        raise LedrailError(f"EN crosses VDD/2 upwards {rises.size} times, the deck raises it once")
+    t_enable = rises[0]
 
-    above = np.nonzero((time > t_enable) & (vout >= 0.9 * final))[0]
-    if above.size == 0:
+    arrivals = pulses.crossings(time, vout, 0.9 * final, True)
+    arrivals = arrivals[arrivals > t_enable]
+    if arrivals.size == 0:
         raise LedrailError(f"OUT never reaches 90% of its final {final:.3f} V")
     figures["final_v"] = final
-    figures["rise_us"] = 1e6 * (time[above[0]] - t_enable)
+    figures["rise_us"] = 1e6 * (arrivals[0] - t_enable)
 
 
 def stress_run(folder, figures):
