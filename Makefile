@@ -45,8 +45,10 @@ sim: tools deps ctrl
 
 stress: tools deps ctrl stress-nets
 	@vdd=$$($(PYTHON) scripts/corner.py $(CORNER)) || exit 1; \
-	signoff sim $(CONFIG) stress --corner $(CORNER) --samples 0 --at vdd=$$vdd --out $(SIMDIR)/stress-$(CORNER) && \
-	cat $(SIMDIR)/stress-$(CORNER)/spec/stress/$(CORNER)_vdd_$$vdd/post.log
+	signoff sim $(CONFIG) stress --corner $(CORNER) --samples 0 --at vdd=$$vdd --out $(SIMDIR)/stress-$(CORNER); \
+	status=$$?; \
+	cat $(SIMDIR)/stress-$(CORNER)/spec/stress/$(CORNER)_vdd_$$vdd/post.log || exit 1; \
+	exit $$status
 
 # TESTS AND SIGN-OFF
 test: deps

@@ -39,17 +39,48 @@ stayed between -0.26 V and 1.22 V. The flip itself is still there: in the sign-o
 followed, the drivers stayed within 1.07 VDD at every corner, but at tt the flip now puts
 1.12 VDD across the doubler's switches. The discharge of the rails before a restart stays open.
 
-Coupling spikes on stack nodes in the logic
--------------------------------------------
+Stack nodes in the logic pumped below VSS
+------------------------------------------
 
 The stress monitor found the worst figures of the first stress run at tt in the logic, not in the
 pump: 1.36 VDD on a NAND3 of the phase generator and 1.33 VDD inside the control's flip-flops,
 with 1.18 VDD in steady state.
 
-Cause. When an input of a stacked gate falls while the device below it is off, the channel
-charge and overlap capacitance pull the floating stack node about 0.4 V below VSS for a few
-tens of picoseconds, so the device above sees VDD plus that spike across drain and source. The
-kit's sg13g2_dfrbpq_1 does the same on its clock and reset edges.
+Cause. A stack node between two off devices floats. Each falling gate edge on a device next to
+it pulls it down by charge sharing through the gate-to-channel and overlap capacitance, and
+nothing pulls it back until a device above or below turns on again, which can be tens of
+nanoseconds later. In the phase generator's block bench at tt (``benches/blocks/phasegen.sp``
+with every node saved), the NAND3 stack nodes were pumped by two successive edges to
+-0.42 V, clamped there by the junctions, and the hold latch's storage node was lifted to 1.55 V
+through the gate-drain capacitance of its NAND when RUN0 cleared its loop. The device above a
+pumped node then sees VDD plus the pumped voltage. The kit's sg13g2_dfrbpq_1 does the same at an
+asynchronous reset with CLK low: its master feedback node between the off clocked device, the
+falling data device and the off reset device is pumped to about -0.4 V, and the clocked NMOS
+sees 1.6 V (1.33 VDD at tt).
 
-Fix. None yet. In the sign-off run the logic sets the stress figure at every corner (1.36 VDD at
-tt, 1.43 at slow, 1.27 at fast). The stress row stays on the pending list with this cause.
+Fix, in the phase generator only. The NAND3 output gates are NAND2 gates of phase and enable,
+with the phase at the output end, and RUN0 stops the outputs through the enables, which it
+clears at once (about 0.24 ns after its fall at tt, from 0.10 ns). In each enable latch the
+input that falls first at a stop sits at the supply end of its stack, so the node above it
+follows the output instead of floating. The hold latch keeps its loop free of RUN0, and RUN0
+gates a buffered copy of the stored node. In the block bench at tt the phase generator's own
+worst figure fell from 1.36 to 1.18 VDD, with no bench error, gaps of 158 ps (from 148 ps) and
+13.1 uA while running (from 14.4 uA). In the stress deck at tt (``make stress`` on this
+phase generator) the stress row fell from 1.36 to 1.33 VDD, now set by the kit flip-flop at
+the EN falls that meet CLK low; the phase generator's worst is 1.21 VDD, on a NOR2 PMOS stack node pumped above
+VDD, and 1.17 VDD in steady state. The flip-flop stays open: resetting it with its clock held
+high would keep the node driven, but gating the clock with EN risks a runt release of RUN0
+when EN falls during a release, and that was not tried. The stress row stays on the pending
+list with this cause.
+
+Three attempts on the stress row, each with the run that measured it:
+
+1. First cut (first stress run at tt): 1.36 VDD, with VDRV kicked to 1.51 V by a latch flip
+   after a restart (the entry above on VDRV).
+2. 20 pF VDRV reservoir (sign-off run of that commit): drivers within 1.07 VDD, row at 1.36 at
+   tt, 1.43 at slow and 1.27 at fast, set by the logic's stack nodes.
+3. Phase generator stack order and hold buffer (``make stress`` at tt on this phase generator):
+   1.33 VDD, set by the kit flip-flop; slow and fast figures are in the README's table from the
+   sign-off run that followed.
+
+The row stays unmet and pending until the rest of the specification is built.

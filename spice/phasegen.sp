@@ -11,16 +11,9 @@ XMpa m A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XMpb Y B m VDD sg13_lv_pmos w={wp} l=0.13u
 .ends
 
-* A sits at the output end of the stack
-.subckt phasegen_nand3 A B C Y VDD VSS wn=1.5u wp=1u
-XMna Y A m1 VSS sg13_lv_nmos w={wn} l=0.13u
-XMnb m1 B m2 VSS sg13_lv_nmos w={wn} l=0.13u
-XMnc m2 C VSS VSS sg13_lv_nmos w={wn} l=0.13u
-XMpa Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
-XMpb Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
-XMpc Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u
-.ends
-
+* A sits at the output end of the stack. B is the input that may fall while A is
+* low, so the stack node is left floating only once, at 0 V, and is pumped below
+* VSS by one gate edge (about 0.19 V at tt) rather than by two.
 .subckt phasegen_nand2 A B Y VDD VSS wn=1u wp=1u
 XMna Y A m1 VSS sg13_lv_nmos w={wn} l=0.13u
 XMnb m1 B VSS VSS sg13_lv_nmos w={wn} l=0.13u
@@ -31,42 +24,55 @@ XMpb Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
 * Phase enable. Set only while the phase is low (PN high), cleared at any time
 * by RUN or ALLOW low. The hold term uses EN alone, so a skew between the
 * phase and its complement cannot glitch the latch.
+* RUN, the first input to fall at a stop, is at the VSS end of the NMOS stack, so
+* the node above it follows EN_N up instead of floating at 0 V while later edges
+* pump it below VSS. In the PMOS stack PN, which toggles while EN is low, is at
+* the VDD end, so its rise meets a node that EN_N still drives.
 .subckt phasegen_enable RUN PN EN EN_N VDD VSS
-XMna EN_N RUN m1 VSS sg13_lv_nmos w=0.5u l=0.13u
-XMnb m1 PN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMnc m1 EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMna EN_N PN m1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMnc EN_N EN m1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMnb m1 RUN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMpa EN_N RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMpb EN_N PN m2 VDD sg13_lv_pmos w=0.5u l=0.13u
-XMpc m2 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMpc EN_N EN m2 VDD sg13_lv_pmos w=0.5u l=0.13u
+XMpb m2 PN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMni EN EN_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMpi EN EN_N VDD VDD sg13_lv_pmos w=1u l=0.13u
 .ends
 
 .subckt phasegen_enable2 RUN ALLOW PN EN EN_N VDD VSS
-XMna EN_N RUN m1 VSS sg13_lv_nmos w=0.5u l=0.13u
-XMnb m1 ALLOW m2 VSS sg13_lv_nmos w=0.5u l=0.13u
-XMnc m2 PN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMnd m2 EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMnc EN_N PN m2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMnd EN_N EN m2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMnb m2 ALLOW m1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMna m1 RUN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMpa EN_N RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMpb EN_N ALLOW VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMpc EN_N PN m3 VDD sg13_lv_pmos w=0.5u l=0.13u
-XMpd m3 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMpd EN_N EN m3 VDD sg13_lv_pmos w=0.5u l=0.13u
+XMpc m3 PN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMni EN EN_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMpi EN EN_N VDD VDD sg13_lv_pmos w=1u l=0.13u
 .ends
 
-* Hold latch, transparent while CK is high, cleared at any time by RUN low
+* Hold latch, transparent while CK is high, its output cleared at any time by RUN low.
+* RUN gates a buffered copy z of the stored node, not the stored node itself, so
+* the Q_N edge at a stop no longer lifts the storage node above VDD through the
+* NAND's gate-drain capacitance (it reached 1.55 V when RUN cleared the loop).
+* The latch itself is cleared by the next CK pulse, which comes before RUN0 can
+* rise again, since the request is low while RUN0 is low.
 .subckt phasegen_hold D RUN CK CK_N Q Q_N VDD VSS
 XMtn D CK x VSS sg13_lv_nmos w=0.3u l=0.13u    ; minimum: the hold is not timing critical
 XMtp D CK_N x VDD sg13_lv_pmos w=0.3u l=0.13u
-XMna Q_N x m1 VSS sg13_lv_nmos w=1u l=0.13u
-XMnb m1 RUN VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMpa Q_N x VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMpb Q_N RUN VDD VDD sg13_lv_pmos w=2u l=0.13u    ; 4x: RUN0 low must release P1_1 as fast as P1_0
-XMfn x Q_N m2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMyn y x VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMyp y x VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMfn x y m2 VSS sg13_lv_nmos w=0.3u l=0.13u
 XMfck m2 CK_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMfp x Q_N m3 VDD sg13_lv_pmos w=0.3u l=0.13u
+XMfp x y m3 VDD sg13_lv_pmos w=0.3u l=0.13u
 XMfckp m3 CK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMzn z y VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; a low-impedance copy for the NAND below
+XMzp z y VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMna Q_N RUN m1 VSS sg13_lv_nmos w=1u l=0.13u
+XMnb m1 z VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMpa Q_N z VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMpb Q_N RUN VDD VDD sg13_lv_pmos w=2u l=0.13u    ; 4x: RUN0 low must release P1_1 as fast as P1_0
 XMni Q Q_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMpi Q Q_N VDD VDD sg13_lv_pmos w=1u l=0.13u
 .ends
@@ -102,12 +108,14 @@ Xreq RUN1 done_n request VDD VSS phasegen_nor2 wn=0.3u wp=0.6u
 Xhold request RUN0 p1 p1_n hold hold_n VDD VSS phasegen_hold
 
 * OUTPUTS
-Xg10 RUN0 p1 en1 p1_0_n VDD VSS phasegen_nand3 wn=1.5u wp=1u   ; 3-stack NMOS at 1.5x
+* RUN0 stops the outputs through the enables, which it clears at once, about
+* 0.24 ns after its fall at tt (the phase generator's bench).
+Xg10 p1 en1 p1_0_n VDD VSS phasegen_nand2 wn=1u wp=1u   ; 2-stack NMOS at 2x the inverter's
 Xo10 p1_0_n P1_0 VDD VSS phasegen_inv wn=1u wp=2.5u           ; matches the driver's first stage
-Xg20 RUN0 p2 en2 p2_0_n VDD VSS phasegen_nand3 wn=1.5u wp=1u
+Xg20 p2 en2 p2_0_n VDD VSS phasegen_nand2 wn=1u wp=1u
 Xo20 p2_0_n P2_0 VDD VSS phasegen_inv wn=1u wp=2.5u
-Xg11 RUN0 p1 en1 p1_1_n VDD VSS phasegen_nand3 wn=2u wp=1.3u   ; 1.3x: the NAND2 input loads it more than an inverter
+Xg11 p1 en1 p1_1_n VDD VSS phasegen_nand2 wn=1.3u wp=1.3u   ; 1.3x: the NAND2 input loads it more than an inverter
 Xo11 p1_1_n hold_n P1_1 VDD VSS phasegen_nand2 wn=2u wp=2.5u   ; 2x series NMOS: same fall as the inverters
-Xg21 RUN0 p2 en2s1 p2_1_n VDD VSS phasegen_nand3 wn=1.5u wp=1u
+Xg21 p2 en2s1 p2_1_n VDD VSS phasegen_nand2 wn=1u wp=1u
 Xo21 p2_1_n P2_1 VDD VSS phasegen_inv wn=1u wp=2.5u
 .ends
