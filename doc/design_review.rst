@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and a second reading
 later added two cases (S1, S2). Each finding below has its failing case, its severity, the fix
 that the design carries, and the run that covers it. Figures quoted as results come from the
-named run; everything else is the hand estimate of the review.
+named run; "the sign-off run" is the CI sign-off run of commit 3f96648 in a fresh clone.
+Everything else is the hand estimate of the review.
 
 .. list-table::
    :header-rows: 1
@@ -66,8 +67,8 @@ named run; everything else is the hand estimate of the review.
      - medium
      - The budget states 1.05 VDD in steady state.
      - ``stress`` bench prints ``ratio_steady`` (2.0 to 2.4 us) apart from the mode changes. In
-       ``make stress`` at tt on the present phase generator it is 1.17, set by pumped stack nodes
-       of the phase generator, while the doubler and tripler stay at 0.98 VDD and the drivers at
+       the sign-off run it is 1.17 at tt, set by pumped stack nodes of the
+       phase generator, while the doubler and tripler stay at 0.98 VDD and the drivers at
        1.05 VDD. Not met; listed under the stress row.
    * - R8
      - A run1 edge from a flip-flop cannot be placed in the tens of picoseconds of the phase
@@ -78,9 +79,9 @@ named run; everything else is the hand estimate of the review.
      - ``benches/blocks/phasegen.sp`` at tt, ss and ff: no pulse shorter than 9.6 ns and no
        overlap of P1_1 and P2_1. With the present phase generator the bench reports one
        slice-1 sequence miss at each corner (RUN0 rising 71 ps before P2 at tt is too late for
-       the enables, so both slices skip that P2); it is listed in ``signoff/pending``. The ``stress`` bench prints the shortest pulse of each phase
-       while run0 is high (9.66 ns at slow in the sign-off run). The control's own bench is not
-       built yet.
+       the enables, so both slices skip that P2); it is listed in ``signoff/pending``. The
+       ``stress`` bench prints the shortest pulse of each phase while run0 is high (9.65 ns at
+       slow in the sign-off run). The control's own bench is not built yet.
    * - S1
      - EN pulsed low for 200 ns at no load with the rails up. The parked cells hold one VDD too
        much on one capacitor. As the soft-start swing grows, the latch flips only when the swing
@@ -89,9 +90,9 @@ named run; everything else is the hand estimate of the review.
      - Not fixed yet. Suggested: discharge OUT to V2 and V2 to VDD before the ramp, and hold
        run0 until both are within a threshold.
      - ``stress`` bench, windows ``pulse_noload`` and ``pulse_load``. In the sign-off run at tt
-       the flip shows in the doubler at a swing of about 0.8 V and puts 1.12 VDD across its
-       switches (1.10 VDD in ``make stress`` at tt on the present phase generator), and after the
-       pulse under load a tripler node forward-biases its OUT n-well by 0.89 V. The 20 pF VDRV reservoir keeps the flip out of the drivers (see
+       the flip shows in the doubler and puts 1.10 VDD across its switches (1.06 at slow and
+       fast in the same window), and after the pulse under load a tripler node forward-biases
+       its OUT n-well by 0.89 V. The 20 pF VDRV reservoir keeps the flip out of the drivers (see
        ``doc/failures.rst``). Listed under the stress row in ``signoff/pending``.
    * - S2
      - Enabling in the low range sends slice 1 straight to its hold, with C1 still on the wrong

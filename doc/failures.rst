@@ -66,12 +66,25 @@ follows the output instead of floating. The hold latch keeps its loop free of RU
 gates a buffered copy of the stored node. In the block bench at tt the phase generator's own
 worst figure fell from 1.36 to 1.18 VDD, with no bench error, gaps of 158 ps (from 148 ps) and
 13.1 uA while running (from 14.4 uA). In the stress deck at tt (``make stress`` on this
-phase generator) the stress row fell from 1.36 to 1.33 VDD, now set by the kit flip-flop at
-the EN falls that meet CLK low; the phase generator's worst is 1.21 VDD, on a NOR2 PMOS stack node pumped above
-VDD, and 1.17 VDD in steady state. The flip-flop stays open: resetting it with its clock held
-high would keep the node driven, but gating the clock with EN risks a runt release of RUN0
-when EN falls during a release, and that was not tried. The stress row stays on the pending
-list with this cause.
+phase generator) the stress row fell from 1.36 to 1.33 VDD. It is now set by the kit flip-flop
+at the EN falls that meet CLK low. The phase generator's worst is 1.21 VDD, on a NOR2 PMOS
+stack node pumped above VDD, and 1.17 VDD in steady state.
+
+The flip-flop stays open. Resetting it with its clock held high would keep the node driven,
+but gating the clock with EN risks a runt release of RUN0 when EN falls during a release, and
+that was not tried. The stress row stays on the pending list with this cause.
+
+With RUN0 at the VSS end, an enable latch must discharge its stack node as well before it
+sets, so it sets later after RUN0 rises. In the block bench, RUN0 rising 71 ps before P2 at tt
+is now too late for that P2, so both slices skip it and slice 1 enters its hold with no P2_1
+pulse. No pulse is cut and the phases never overlap, but the bench's slice-1 sequence check
+reports the change at tt, ss and ff. It stays in the bench as a listed miss.
+
+The same look at the whole pump showed that RUN0 itself lands in a phase gap. In the sign-off
+run at tt RUN0 rises 209 ps after CLK rises, 50 ps before the complement of P1 falls, so the
+P1 enable misses that P1 and both slices start with P2. No pulse shorter than 9.65 ns was seen
+at any corner, but an enable that half-sets as its phase rises could cut a pulse, which is the
+hazard that R8 was meant to remove. It is on the pending list.
 
 Three attempts on the stress row, each with the run that measured it:
 
@@ -79,8 +92,7 @@ Three attempts on the stress row, each with the run that measured it:
    after a restart (the entry above on VDRV).
 2. 20 pF VDRV reservoir (sign-off run of that commit): drivers within 1.07 VDD, row at 1.36 at
    tt, 1.43 at slow and 1.27 at fast, set by the logic's stack nodes.
-3. Phase generator stack order and hold buffer (``make stress`` at tt on this phase generator):
-   1.33 VDD, set by the kit flip-flop; slow and fast figures are in the README's table from the
-   sign-off run that followed.
+3. Phase generator stack order and hold buffer (sign-off run of commit 3f96648): 1.33 VDD at
+   tt, 1.42 at slow and 1.24 at fast, set by the kit flip-flop at every corner.
 
 The row stays unmet and pending until the rest of the specification is built.

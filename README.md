@@ -52,34 +52,38 @@ supply current by block.
 ## Results
 
 The figures come from the CI sign-off run of 2026-12-24 (`signoff run signoff/ledrail.toml`
-in a fresh clone at commit 29fcc36, 1263 s of wall time on 8 cores), schematic netlists with
+in a fresh clone at commit 3f96648, 1235 s of wall time on 8 cores), schematic netlists with
 estimated wire loads and MIM bottom plates. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
 -40 C, res wcs, cap bcs) and fast (ff, 1.32 V, 125 C, res bcs, cap wcs). A row marked at
 1.08 V runs each corner at VDD 1.08 V.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| vout_typ, output at 100 uA, high range | at least 2.8 V | 3.414 V | | | met |
-| vout_hi, output at 100 uA, high range, 1.08 V | at least 2.8 V | 3.046 V | 3.024 V | 3.062 V | met |
-| vout_lo, output at 20 uA, low range, 1.08 V | at least 2.8 V | 3.130 V | 3.116 V | 3.138 V | met |
-| stress, worst \|Vgs\|, \|Vgd\|, \|Vds\| over VDD | at most 1.1 | 1.361 | 1.432 | 1.270 | pending |
-| ripple_hi, 100 uA | at most 40 mV | 13.5 mV | 13.5 mV | 14.0 mV | met |
-| ripple_lo, 20 uA | at most 40 mV | 5.5 mV | 5.8 mV | 5.8 mV | met |
-| ripple_mismatch, 8 fixed-seed samples | at most 40 mV | 13.6 to 14.1 mV | | | met |
+| vout_typ, output at 100 uA, high range | at least 2.8 V | 3.412 V | | | met |
+| vout_hi, output at 100 uA, high range, 1.08 V | at least 2.8 V | 3.045 V | 3.023 V | 3.061 V | met |
+| vout_lo, output at 20 uA, low range, 1.08 V | at least 2.8 V | 3.129 V | 3.114 V | 3.136 V | met |
+| stress, worst \|Vgs\|, \|Vgd\|, \|Vds\| over VDD | at most 1.1 | 1.332 | 1.421 | 1.235 | pending |
+| ripple_hi, 100 uA | at most 40 mV | 13.9 mV | 13.8 mV | 14.4 mV | met |
+| ripple_lo, 20 uA | at most 40 mV | 5.7 mV | 5.8 mV | 6.0 mV | met |
+| ripple_mismatch, 8 fixed-seed samples | at most 40 mV | 13.8 to 14.4 mV | | | met |
 | rise, zero to 90% under 100 uA | at most 3 us | 1.35 us | 2.31 us | 0.79 us | met |
-| efficiency at 100 uA | at least 60% | 63.7% | | | met |
-| power, supply at 100 uA | at most 1.0 mW | 0.536 mW | | | met |
-| efficiency_stretch | at least 70% | 63.7% | | | stretch, missed |
-| ripple_stretch | at most 20 mV | 13.5 mV | | | stretch, met |
+| efficiency at 100 uA | at least 60% | 63.5% | | | met |
+| power, supply at 100 uA | at most 1.0 mW | 0.538 mW | | | met |
+| efficiency_stretch | at least 70% | 63.5% | | | stretch, missed |
+| ripple_stretch | at most 20 mV | 13.9 mV | | | stretch, met |
 | model, against the transistors | at most 3% | | | | pending, not built |
 | ctrl_bench, ctrl_reset | 0 | | | | pending, not built |
 | ctrl_setup, ctrl_hold, ctrl_route | slack 0 ns or more, 0 violations | | | | pending, not built |
 
-At tt and 100 uA the hi bench splits the 446 uA drawn from VDD as drivers and soft start
-328 uA, doubler refill 101 uA and phase generator with control 18 uA, while the bleeder returns
-1 uA. The reverse charge through the cells' rails is 770 fC per edge. The stress figure comes
-from the logic at every corner. The doubler and tripler cells stay within 1.06 VDD except after
-a 200 ns EN pulse, as `signoff/pending` and `doc/design_review.rst` describe.
+At tt and 100 uA the hi bench of the same run splits the 448 uA drawn from VDD as drivers and
+soft start 331 uA, doubler refill 101 uA and phase generator with control 17 uA, while the
+bleeder returns 1 uA. The reverse charge through the cells' rails is 807 fC per edge. The stress
+figure comes from the control's flip-flops (sg13g2_dfrbpq_1) at an EN fall with CLK low, at
+every corner: 1.33, 1.42 and 1.24 VDD at tt, slow and fast. In the same stress runs the phase
+generator reaches 1.21, 1.25 and 1.16 VDD, the drivers 1.05, 1.08 and 1.03, the tripler 1.04,
+1.03 and 1.03, and the doubler 1.10, 1.06 and 1.06, its worst after a 200 ns EN pulse at no
+load (these per-block figures were read from the run's raw files with the stress monitor,
+grouped by instance). `signoff/pending` and `doc/design_review.rst` give the causes.
 
 Only `SIGNOFF PASS` is a sign-off. While a row or part stands in `signoff/pending` the last line
 of the sign-off run is `SIGNOFF OPEN`, and no release is cut.
