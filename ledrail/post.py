@@ -144,8 +144,8 @@ def stress_run(folder, figures):
     # Lowest flying node during the start-up from zero
     time = wave.time
     _, start, stop = next(window for window in STRESS_WINDOWS if window[0] == "startup")
-    inside = (time >= start) & (time <= stop)
-    figures["flying_min_v"] = min(float(np.min(wave.vector(node)[inside])) for node in FLYING_NODES)
+    figures["flying_min_v"] = min(float(np.min(power.window(time, wave.vector(node), start, stop)[1]))
+                                  for node in FLYING_NODES)
 
     # No phase pulse may be cut short while run0 stays high
     run0 = wave.vector("xdut.run0")
