@@ -7,17 +7,25 @@ module ledrail_ctrl (
   output logic run1
 );
 
+  // Clocks that run0 is held low after EN rises, so that the discharge paths
+  // have returned the rails to rest before the soft start ramps again
+  localparam int REST_BITS = 4;
+
   logic run0_meta;
   logic run1_meta;
+  logic [REST_BITS-1:0] rest_count;
 
   // ENABLE RELEASE
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
-      run0_meta <= 1'b0;
-      run0      <= 1'b0;
+      run0_meta  <= 1'b0;
+      rest_count <= '0;
+      run0       <= 1'b0;
     end else begin
       run0_meta <= 1'b1;
-      run0      <= run0_meta;
+      if (run0_meta && !(&rest_count))
+        rest_count <= rest_count + 1'b1;
+      run0 <= &rest_count;
     end
   end
 

@@ -1,7 +1,8 @@
-.subckt driver IN OUT VDRV VSS
+.subckt driver IN OUT VDRV VDD VSS
 
 * PREDRIVER
-XMP1 MID IN VDRV VDRV sg13_lv_pmos w=2.5u l=0.13u  ; about 4x below the output stage
+* On VDD, not VDRV, so the output NMOS keeps its plate at VSS while VDRV is parked at zero
+XMP1 MID IN VDD VDD sg13_lv_pmos w=2.5u l=0.13u  ; about 4x below the output stage
 XMN1 MID IN VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * OUTPUT STAGE

@@ -6,10 +6,10 @@ XPG CLK RUN0 RUN1 DONE P1_0 P2_0 P1_1 P2_1 VDDL VSS phasegen
 XSS RUN0 VDRV DONE VDDD VSS softstart
 
 * DOUBLER STAGE
-XDA0 P1_0 BA0 VDRV VSS driver
-XDB0 P2_0 BB0 VDRV VSS driver
-XDA1 P1_1 BA1 VDRV VSS driver
-XDB1 P2_1 BB1 VDRV VSS driver
+XDA0 P1_0 BA0 VDRV VDDD VSS driver
+XDB0 P2_0 BB0 VDRV VDDD VSS driver
+XDA1 P1_1 BA1 VDRV VDDD VSS driver
+XDB1 P2_1 BB1 VDRV VDDD VSS driver
 XCA0 A0 BA0 cap_cmim w=77.5u l=77.5u   ; 9 pF, half of A
 XCB0 B0 BB0 cap_cmim w=77.5u l=77.5u   ; 9 pF, half of B
 XCA1 A1 BA1 cap_cmim w=77.5u l=77.5u
@@ -18,10 +18,11 @@ XDBL0 A0 B0 V2D VDDC VSS doubler
 XDBL1 A1 B1 V2D VDDC VSS doubler
 
 * TRIPLER STAGE
-XCORE P1_0 P2_0 P1_1 P2_1 OUTC V2 VDRV VSS core
+XCORE P1_0 P2_0 P1_1 P2_1 OUTC V2 VDRV VDDD VSS core
 
 * RAILS
 XBLD OUT V2 VDDB VSS bleeder
+XDIS RUN0 OUT V2 VDDB VSS discharge
 XCV2 V2 VSS cap_cmim w=121u l=121u     ; 22 pF, steps V2 down by the same fraction as OUT at a park
 XCOUT OUT VSS cap_cmim w=163u l=163u   ; 40 pF
 * A parked cell flips its latch part-way up the soft-start ramp and drives its bottom plate

@@ -52,15 +52,25 @@ XMni EN EN_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMpi EN EN_N VDD VDD sg13_lv_pmos w=1u l=0.13u
 .ends
 
-* Hold latch, transparent while CK is high, its output cleared at any time by RUN low.
+* Hold flip-flop, loaded as CK rises, its output cleared at any time by RUN low.
+* The master follows D while CK is low, so the hold changes only just after P1
+* rises, while P1_1 is high anyway and P2 is low. A request that changes near
+* the end of P1 (DONE is asynchronous) then waits for the next P1 and never
+* cuts P1_1 or P2_1.
 * RUN gates a buffered copy z of the stored node, not the stored node itself, so
-* the Q_N edge at a stop no longer lifts the storage node above VDD through the
-* NAND's gate-drain capacitance (it reached 1.55 V when RUN cleared the loop).
-* The latch itself is cleared by the next CK pulse, which comes before RUN0 can
-* rise again, since the request is low while RUN0 is low.
+* the Q_N edge at a stop does not lift the storage node above VDD through the
+* NAND's gate-drain capacitance.
 .subckt phasegen_hold D RUN CK CK_N Q Q_N VDD VSS
-XMtn D CK x VSS sg13_lv_nmos w=0.3u l=0.13u    ; minimum: the hold is not timing critical
-XMtp D CK_N x VDD sg13_lv_pmos w=0.3u l=0.13u
+XMmn D CK_N w VSS sg13_lv_nmos w=0.3u l=0.13u    ; minimum: the hold is not timing critical
+XMmp D CK w VDD sg13_lv_pmos w=0.3u l=0.13u
+XMvn v w VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMvp v w VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMgn w v m4 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMgck m4 CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMgp w v m5 VDD sg13_lv_pmos w=0.3u l=0.13u
+XMgckp m5 CK_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMtn w CK x VSS sg13_lv_nmos w=0.3u l=0.13u
+XMtp w CK_N x VDD sg13_lv_pmos w=0.3u l=0.13u
 XMyn y x VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMyp y x VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMfn x y m2 VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -81,14 +91,21 @@ XMpi Q Q_N VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * CLOCK BUFFER
 Xclkin CLK clk_n VDD VSS phasegen_inv wn=0.5u wp=1u   ; small load on the 100 ohm clock line
-Xclkbuf clk_n clk VDD VSS phasegen_inv wn=1u wp=2u    ; 2x: drives one NOR input and the second stage
 
-* NON-OVERLAP LATCH
-Xnor1 clk_n p2 p1_i VDD VSS phasegen_nor2 wn=0.5u wp=0.8u   ; weak pull-up sets the 150 ps gap
-Xnor2 clk p1 p2_i VDD VSS phasegen_nor2 wn=0.5u wp=0.8u
-Xd1a p1_i p1_n VDD VSS phasegen_inv wn=0.5u wp=1u          ; 1x: light load on the NOR
+* COMPLEMENTARY PHASES
+* No gap between the phases: the cells' plates must cross at mid-swing. The P2 path
+* starts through an always-on transmission gate, which matches the P1 path's inverter,
+* and weak cross-coupled pairs pull the two paths into step at every stage.
+Xi1 clk_n x1 VDD VSS phasegen_inv wn=1u wp=2u
+XMtn clk_n VDD y1 VSS sg13_lv_nmos w=1u l=0.13u
+XMtp clk_n VSS y1 VDD sg13_lv_pmos w=2u l=0.13u
+Xk1a x1 y1 VDD VSS phasegen_inv wn=0.3u wp=0.6u
+Xk1b y1 x1 VDD VSS phasegen_inv wn=0.3u wp=0.6u
+Xd1a x1 p1_n VDD VSS phasegen_inv wn=1u wp=2u
+Xd2a y1 p2_n VDD VSS phasegen_inv wn=1u wp=2u
+Xk2a p1_n p2_n VDD VSS phasegen_inv wn=0.3u wp=0.6u
+Xk2b p2_n p1_n VDD VSS phasegen_inv wn=0.3u wp=0.6u
 Xd1b p1_n p1 VDD VSS phasegen_inv wn=1.5u wp=3u            ; 3x: fans out to both slices
-Xd2a p2_i p2_n VDD VSS phasegen_inv wn=0.5u wp=1u
 Xd2b p2_n p2 VDD VSS phasegen_inv wn=1.5u wp=3u
 
 * ENABLES
@@ -102,9 +119,6 @@ Xen2s1 RUN0 hold_n p2_n en2s1 en2s1_n VDD VSS phasegen_enable2
 * The request carries RUN0 as well, so a stored hold is cleared in both phases.
 Xdone DONE RUN0 done_n VDD VSS phasegen_nand2 wn=0.3u wp=0.3u   ; minimum: off the phase path
 Xreq RUN1 done_n request VDD VSS phasegen_nor2 wn=0.3u wp=0.6u
-* RUN1 or DONE moving within a few ps of P1 falling can leave a short low
-* glitch on P1_1 before the hold settles, because the hold latch closes as
-* the P1 term falls.
 Xhold request RUN0 p1 p1_n hold hold_n VDD VSS phasegen_hold
 
 * OUTPUTS
