@@ -1,12 +1,13 @@
 CORNER ?= tt
 RANGE ?= hi
+STRESS ?= stress
 PYTHON ?= python3
 CONFIG := signoff/ledrail.toml
 SIMDIR := build/sim
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps tools ctrl stress-nets sim stress test signoff check clean
+.PHONY: all deps tools ctrl layout stress-nets sim stress crossings test signoff check clean
 
 all: ctrl
 
@@ -14,7 +15,7 @@ all: ctrl
 deps: build/.deps
 build/.deps: requirements.txt
 	@mkdir -p build
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	@touch $@
 
 tools:
@@ -31,30 +32,46 @@ build/ctrl/ledrail_ctrl.v: rtl/ledrail_ctrl.sv scripts/ctrl_synth.tcl | tools
 build/ctrl/ledrail_ctrl.sp: build/ctrl/ledrail_ctrl.v scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $< $@
 
+# DRAWN CORE
+KLAYOUT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -t
+layout: build/layout/core.gds
+build/layout/core.gds: scripts/core_layout.py
+	$(KLAYOUT) -r scripts/core_layout.py
+doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
+	$(KLAYOUT) -r scripts/layout_png.py
+# The whole-pump benches simulate this netlist in place of spice/core.sp
+build/extracted/core.spice: build/layout/core.gds spice/core.sp signoff/core.toml
+	signoff extract signoff/core.toml core
+
 # STRESS MONITOR NETS
-CELLS := build/ctrl/ledrail_ctrl.sp $(addprefix spice/,phasegen.sp softstart.sp driver.sp doubler.sp tripler.sp bleeder.sp)
+CELLS := build/ctrl/ledrail_ctrl.sp build/extracted/core.spice $(addprefix spice/,phasegen.sp softstart.sp driver.sp doubler.sp tripler.sp bleeder.sp discharge.sp)
 stress-nets: build/stress/nets.save
 build/stress/nets.save: benches/stress.sp benches/fixture.sp spice/core.sp spice/ledrail.sp $(CELLS) scripts/stress_saves.py
 	$(PYTHON) scripts/stress_saves.py $@ benches/stress.sp $(CELLS)
 
 # SIMULATION
-sim: tools deps ctrl
+sim: tools deps ctrl layout
 	@case "$(RANGE)" in hi|lo) ;; *) echo "error: RANGE must be hi or lo, not '$(RANGE)'" >&2; exit 1;; esac
 	@vdd=$$($(PYTHON) scripts/corner.py $(CORNER)) || exit 1; \
 	signoff sim $(CONFIG) $(RANGE) --corner $(CORNER) --samples 0 --at vdd=$$vdd --out $(SIMDIR)/$(RANGE)-$(CORNER)
 
 stress: tools deps ctrl stress-nets
 	@vdd=$$($(PYTHON) scripts/corner.py $(CORNER)) || exit 1; \
-	signoff sim $(CONFIG) stress --corner $(CORNER) --samples 0 --at vdd=$$vdd --out $(SIMDIR)/stress-$(CORNER); \
+	signoff sim $(CONFIG) $(STRESS) --corner $(CORNER) --samples 0 --at vdd=$$vdd --out $(SIMDIR)/$(STRESS)-$(CORNER); \
 	status=$$?; \
-	cat $(SIMDIR)/stress-$(CORNER)/spec/stress/$(CORNER)_vdd_$$vdd/post.log || exit 1; \
+	cat $(SIMDIR)/$(STRESS)-$(CORNER)/spec/$(STRESS)/$(CORNER)_vdd_$$vdd/post.log || exit 1; \
 	exit $$status
+
+# CROSSING CORNERS
+crossings: tools deps ctrl stress-nets
+	$(PYTHON) scripts/crossings.py
 
 # TESTS AND SIGN-OFF
 test: deps
 	$(PYTHON) -m pytest -q
 
-signoff: tools deps ctrl stress-nets
+signoff: tools deps ctrl layout stress-nets
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 check: test signoff

@@ -1,26 +1,39 @@
+import functools
 import os
 import re
 import sys
 
 import numpy as np
 
-from ledrail import LedrailError, parse_number, power, pulses, rawfile, ripple, stress
+from ledrail import LedrailError, events, parse_number, power, pulses, rawfile, ripple, stress
 
 PERIOD = 20e-9
 STEADY_WINDOW = (0.6e-6, 1.0e-6)   # after the initial state has settled
 STARTUP_FINAL = (3.6e-6, 4.0e-6)   # the value the start-up rises towards
 
-# Stress windows follow the sequence in benches/stress.sp (s)
+# Windows of the start-up and range deck, benches/stress.sp (s)
 STRESS_WINDOWS = [
     ("first_us", 0.3e-6, 1.3e-6),
     ("startup", 0.0, 2.4e-6),
     ("steady", 2.0e-6, 2.4e-6),
     ("range", 2.4e-6, 4.0e-6),
-    ("pulse_noload", 4.6e-6, 6.9e-6),
-    ("pulse_load", 7.5e-6, 9.8e-6),
-    ("bleed", 10.4e-6, 30.4e-6),
-    ("restart_lo", 30.4e-6, 33.2e-6),
+    ("powerdown", 4.4e-6, 5.4e-6),
 ]
+
+# The restart decks start from an initial state near the high-range steady state and
+# are judged once it has settled, well before EN first falls (s)
+RESTART_SETTLED = 0.4e-6
+
+# EN held low this long under load is the parked-under-load case, judged apart
+PARK_MIN = 1e-6
+
+# Plates are judged from this long after each EN fall
+PLATE_SETTLE = 20e-9
+
+LOGIC_PREFIXES = ("xdut.xctrl.", "xdut.xpg.")
+
+PLATES = ["xdut.ba0", "xdut.bb0", "xdut.ba1", "xdut.bb1",
+          "xdut.xcore.bc0", "xdut.xcore.bd0", "xdut.xcore.bc1", "xdut.xcore.bd1"]
 
 FLYING_NODES = ["xdut.a0", "xdut.b0", "xdut.a1", "xdut.b1",
                 "xdut.xcore.c0", "xdut.xcore.d0", "xdut.xcore.c1", "xdut.xcore.d1"]
@@ -128,33 +141,76 @@ def startup(folder, figures):
     figures["rise_us"] = 1e6 * (arrivals[0] - t_enable)
 
 
-def stress_run(folder, figures):
+def stress_run(folder, figures, bench):
     wave = rawfile.read(os.path.join(folder, "stress.raw"))
     devices = stress.load_devices(os.path.join(folder, "run.sp"))
+    pump = [device for device in devices if not device.name.startswith(LOGIC_PREFIXES)]
+    logic = [device for device in devices if device.name.startswith(LOGIC_PREFIXES)]
     vdd = applied_vdd()
-    whole = stress.measure(wave, devices, vdd)
+    time = wave.time
+    end = float(time[-1])
+    begin = float(time[0]) if bench == "stress" else RESTART_SETTLED
+
+    whole = stress.measure(wave, devices, vdd, begin, end)
     for line in stress.table(whole, 40):
         print(line)
-    for name, start, stop in STRESS_WINDOWS:
-        figures[f"ratio_{name}"] = stress.measure(wave, devices, vdd, start, stop).ratio
     figures["ratio"] = whole.ratio
+    figures["ratio_pump"] = stress.measure(wave, pump, vdd, begin, end).ratio
+    figures["ratio_logic"] = stress.measure(wave, logic, vdd, begin, end).ratio
     figures["junction_v"] = whole.junction_v
-    figures["forward_v"] = whole.forward_v
 
-    # Lowest flying node during the start-up from zero
-    time = wave.time
-    _, start, stop = next(window for window in STRESS_WINDOWS if window[0] == "startup")
-    figures["flying_min_v"] = min(float(np.min(power.window(time, wave.vector(node), start, stop)[1]))
-                                  for node in FLYING_NODES)
+    # Forward bias from the first enable on, with the parked-under-load stretches apart
+    enable = wave.vector("en")
+    run0 = wave.vector("xdut.run0")
+    stretches = [(fall, rise if rise is not None else end)
+                 for fall, rise in events.low_stretches(time, enable, 0.5 * vdd) if fall >= begin or fall <= time[0]]
+    start = begin
+    if stretches and stretches[0][0] <= start:
+        start = stretches[0][1]
+        stretches = stretches[1:]
+    parked = [(fall, rise) for fall, rise in stretches if rise - fall >= PARK_MIN]
+    figures["forward_v"] = max(stress.measure(wave, devices, vdd, low, high).forward_v
+                               for low, high in events.kept_windows(start, end, parked))
+    if parked:
+        figures["forward_park_v"] = max(stress.measure(wave, devices, vdd, low, high).forward_v
+                                        for low, high in parked)
+
+    # Parked plates and the return to rest after every EN fall
+    if stretches:
+        plates = [wave.vector(node) for node in PLATES]
+        releases = pulses.crossings(time, run0, 0.5 * vdd, True)
+        returns = []
+        for fall, rise in stretches:
+            figures["plate_parked_v"] = max(figures.get("plate_parked_v", -np.inf),
+                                            events.highest(time, plates, fall + PLATE_SETTLE, rise))
+            later = releases[releases > rise]
+            release = float(later[0]) if later.size else end
+            returns.append(events.rail_return(time, wave.vector("out"), wave.vector("xdut.v2"),
+                                              wave.vector("vdd"), fall, release))
+            if later.size:
+                figures["release_ns"] = max(figures.get("release_ns", 0.0), 1e9 * (release - rise))
+        for index, name in enumerate(("out_v2_max_v", "v2_vdd_max_v", "out_v2_rest_v", "v2_vdd_rest_v")):
+            figures[name] = max(entry[index] for entry in returns)
+
+    if bench == "stress":
+        for name, low, high in STRESS_WINDOWS:
+            figures[f"ratio_{name}"] = stress.measure(wave, devices, vdd, low, high).ratio
+            figures[f"ratio_pump_{name}"] = stress.measure(wave, pump, vdd, low, high).ratio
+        _, low, high = next(window for window in STRESS_WINDOWS if window[0] == "startup")
+        figures["flying_min_v"] = min(float(np.min(power.window(time, wave.vector(node), low, high)[1]))
+                                      for node in FLYING_NODES)
 
     # No phase pulse may be cut short while run0 stays high
-    run0 = wave.vector("xdut.run0")
     for phase in ("p1_0", "p2_0", "p1_1", "p2_1"):
         shortest = pulses.shortest_pulse(time, wave.vector(f"xdut.{phase}"), 0.5 * vdd, run0)
         figures[f"shortest_{phase}_ns"] = 1e9 * shortest
 
 
-BENCHES = {"hi": steady, "lo": steady, "startup": startup, "stress": stress_run}
+STRESS_BENCHES = ("stress", "restart_p1", "restart_p2", "restart_load_p1", "restart_load_p2",
+                  "restart_lo", "restart_bleed", "park_load")
+
+BENCHES = {"hi": steady, "lo": steady, "startup": startup}
+BENCHES.update({name: functools.partial(stress_run, bench=name) for name in STRESS_BENCHES})
 
 
 def main(argv=None):

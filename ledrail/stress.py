@@ -214,6 +214,10 @@ def positional(tokens):
     return tokens
 
 
+def shape(subcircuit):
+    return subcircuit.ports, [(entry.name, entry.nodes, entry.model) for entry in subcircuit.instances]
+
+
 def parse_netlist(path):
     cards = read_cards(path, True, ())
     subcircuits = {}
@@ -235,15 +239,19 @@ def parse_netlist(path):
             if len(names) < 2:
                 raise LedrailError(f"{card.where()}: .subckt without a name")
             current = Subcircuit(names[1], names[2:], [], card)
-            if current.name in subcircuits:
-                raise LedrailError(f"{card.where()}: subckt {current.name} defined twice")
             continue
         if word == ".ends":
             if current is None:
                 raise LedrailError(f"{card.where()}: .ends without .subckt")
             if len(tokens) > 1 and tokens[1] != current.name:
                 raise LedrailError(f"{card.where()}: .ends {tokens[1]} closes subckt {current.name}")
-            subcircuits[current.name] = current
+            # A cell listed on its own and again inside its parent's file comes twice,
+            # which is harmless only while both copies are the same circuit
+            first = subcircuits.get(current.name)
+            if first is not None and shape(first) != shape(current):
+                raise LedrailError(f"{current.card.where()}: subckt {current.name} defined twice, "
+                                   f"differently from {first.card.where()}")
+            subcircuits.setdefault(current.name, current)
             current = None
             continue
         if word == ".global":

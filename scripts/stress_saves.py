@@ -9,6 +9,15 @@ from ledrail import LedrailError  # noqa: E402
 from ledrail.stress import load_devices  # noqa: E402
 
 
+def subcircuits(path):
+    try:
+        with open(path) as handle:
+            return {line.split()[1].lower() for line in handle
+                    if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    except OSError as error:
+        sys.exit(f"stress_saves.py: cannot read {path}: {error.strerror}")
+
+
 def main():
     if len(sys.argv) < 4:
         sys.exit("usage: stress_saves.py OUTPUT DECK CELL_FILE...")
@@ -20,12 +29,28 @@ def main():
         with open(output, "w") as handle:
             handle.write("* placeholder\n")
 
-    # The deck as signoff runs it: the listed cells beside the deck's own includes
-    with tempfile.NamedTemporaryFile("w", suffix=".sp", dir=os.path.dirname(os.path.abspath(deck)),
-                                     delete=False) as whole:
+    # The deck as signoff runs it: the listed cells in place of the deck's own copies
+    listed = set()
+    for path in cells:
+        listed |= subcircuits(path)
+    folder = os.path.dirname(os.path.abspath(deck))
+    with open(deck) as handle:
+        lines = handle.read().splitlines()[1:]
+    kept = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            target = os.path.join(folder, words[1])
+            names = subcircuits(target)
+            if names and names <= listed:
+                continue
+            line = f".include {target}"
+        kept.append(line)
+    with tempfile.NamedTemporaryFile("w", suffix=".sp", dir=folder, delete=False) as whole:
         whole.write("* stress nets\n")
-        for path in cells + [deck]:
+        for path in cells:
             whole.write(f".include {os.path.abspath(path)}\n")
+        whole.write("\n".join(kept) + "\n")
     try:
         devices = load_devices(whole.name)
     except LedrailError as error:

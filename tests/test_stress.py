@@ -98,12 +98,20 @@ def test_nested_hierarchy_and_kit_cells(tmp_path, monkeypatch):
         (".include nothere.inc\n", r"nothere\.inc: cannot read netlist"),
         (".tarn 1n 10n\n", r"deck\.sp:2: unknown card \.tarn"),
         ("+ w=1u\n", r"continuation line with nothing to continue"),
+        (".subckt s a b\nx1 a b a b sg13_lv_nmos\n.ends\n.subckt s a b\nx1 b a a b sg13_lv_nmos\n.ends\n",
+         r"subckt s defined twice, differently from .*deck\.sp:2"),
     ],
 )
 def test_netlist_errors(tmp_path, body, message):
     deck = write_deck(tmp_path, body)
     with pytest.raises(LedrailError, match=message):
         load_devices(deck)
+
+
+def test_identical_subckt_twice_is_read_once(tmp_path):
+    cell = ".subckt s a b\nx1 a b a b sg13_lv_nmos\n.ends\n"
+    deck = write_deck(tmp_path, cell + cell + "xs p q s\n")
+    assert [device.name for device in load_devices(deck)] == ["xs.x1"]
 
 
 def test_missing_netlist():
