@@ -15,9 +15,14 @@ VDD/2 of gate drive and conduct together for the length of the edge. Any gap bet
 makes it worse, because while both plates are low the falling node's PMOS is fully on from the
 output rail.
 
-Fix. Not made in the first cut. The row is met at tt (60%), and the loss is printed by the hi
-bench as ``qrev_fc_per_edge`` and in the driver current, so the next step (phase timing and
-edge rates, or separate gate clocks for the selector) can be measured against it.
+Fix, after the first whole-pump review. The non-overlap latch in the phase generator is gone.
+Two matched paths, one through an inverter and one through an always-on transmission gate,
+are pulled into step by weak cross-coupled inverter pairs, so the phases and the plates cross
+near mid-swing (the rising plate leads by 8 to 18 ps at tt and by up to 31 ps at slow at VDD/2).
+In a hi run at tt with the schematic core and no wire estimates in it the reverse charge fell
+from 814 to 164 fC per edge and the efficiency rose from 63.4% to 73.9%. With the extracted
+core (``make sim`` at tt on commit 99014db) the figures are 221 fC per edge and 65.1%, since
+the drawn plates and tracks carry more capacitance than the old estimates.
 
 VDRV pushed above VDD by a latch flip during a restart
 ------------------------------------------------------
@@ -37,7 +42,8 @@ whole-pump deck started from the hi bench's initial state, EN low from 0.31 to 0
 load, 2.6 us) VDRV stayed at or below 1.20 V and the four bottom plates probed (A0, B0, C0, D0)
 stayed between -0.26 V and 1.22 V. The flip itself is still there: in the sign-off run that
 followed, the drivers stayed within 1.07 VDD at every corner, but at tt the flip now puts
-1.12 VDD across the doubler's switches. The discharge of the rails before a restart stays open.
+1.12 VDD across the doubler's switches. That flip went away once the discharge block returned
+the rails to rest before every ramp (entry on the discharge gate latches below).
 
 Stack nodes in the logic pumped below VSS
 ------------------------------------------
@@ -75,16 +81,12 @@ but gating the clock with EN risks a runt release of RUN0 when EN falls during a
 that was not tried. The stress row stays on the pending list with this cause.
 
 With RUN0 at the VSS end, an enable latch must discharge its stack node as well before it
-sets, so it sets later after RUN0 rises. In the block bench, RUN0 rising 71 ps before P2 at tt
-is now too late for that P2, so both slices skip it and slice 1 enters its hold with no P2_1
-pulse. No pulse is cut and the phases never overlap, but the bench's slice-1 sequence check
-reports the change at tt, ss and ff. It stays in the bench as a listed miss.
-
-The same look at the whole pump showed that RUN0 itself lands in a phase gap. In the sign-off
-run at tt RUN0 rises 209 ps after CLK rises, 50 ps before the complement of P1 falls, so the
-P1 enable misses that P1 and both slices start with P2. No pulse shorter than 9.65 ns was seen
-at any corner, but an enable that half-sets as its phase rises could cut a pulse, which is the
-hazard that R8 was meant to remove. It is on the pending list.
+sets, so it sets later after RUN0 rises, and RUN0 from the control rises inside the phase
+transition (209 ps after CLK at tt). The phase generator's CI bench now finds each latch's
+decision point by bisection. Around the RUN0-rising decision the first pulse can come short
+(9.82 ns at tt) or a slice can skip its first P2, but VDRV is still at zero then, since the
+soft start's header takes about 250 ns to turn on, so no plate moves. The bench prints that
+group apart and holds the rows to every other decision.
 
 Three attempts on the stress row, each with the run that measured it:
 
@@ -96,3 +98,86 @@ Three attempts on the stress row, each with the run that measured it:
    tt, 1.42 at slow and 1.24 at fast, set by the kit flip-flop at every corner.
 
 The row stays unmet and pending until the rest of the specification is built.
+
+Discharge gate latches thrown past their rails
+----------------------------------------------
+
+The first restart runs with the discharge block (``make stress STRESS=restart_p2`` and
+``restart_load_p1`` at tt) put 1.37 V across the discharge block's latch devices at the release
+and forward-biased a latch node into the OUT n-well by 0.96 V.
+
+Cause. Each gate latch is a doubler-style cell whose plates are driven from RUN0 through
+coupling capacitors. The first capacitors (about 100 fF) moved a node by nearly a whole VDD,
+which flips the latch while the rails are a VDD apart. At the release the rails have just been
+returned to rest, about 0.5 V apart, so the same step threw the node about 0.7 V past its rail
+before the latch could clamp it. The small plate drivers were kicked as well.
+
+Fix. Coupling capacitors sized so that each node moves by about two thirds of VDD, and plate
+drivers four times wider. In the reruns at tt the discharge devices stayed within the pump's
+1.07 VDD and its latch node forward bias fell to 0.24 V at no load.
+
+CI run 1 (commit 99014db) then showed two more faults of the same block. At fast the start-up
+deck put 1.75 V across the OUT gate latch at the power-down (1.33 VDD), because the latch had
+come up from zero in the wrong state: run0 rises while OUT is still under V2, so its kick means
+nothing, and as the rails open the latch falls either way. At slow the plate drivers were kicked
+0.12 V past VDD at the release (1.11 VDD in ``restart_p1`` and ``restart_p2``).
+
+Fix. A 5 fF capacitor from each latch node to its own rail (the gate node to the switch's
+source rail, the other node to the other rail) makes the open state the one the latch takes as
+the rails come up, and the plate drivers are doubled again. The stress reruns gave 1.084 VDD
+for the pump at fast in the start-up deck and 1.077 VDD at slow in ``restart_p1``.
+
+A hold latch that closes with its phase
+----------------------------------------
+
+The phase generator's CI bench, which finds each enable latch's decision point by bisection,
+found at tt, slow and fast that RUN1 falling within a picosecond of the hold latch's decision
+cut P2_1 to 0.38 ns (0.22 ns at fast) and overlapped P1_1 and P2_1 for 194 ps.
+
+Cause. The hold latch was transparent while P1 was high and closed as P1 fell. A request that
+changed just then resolved after P2_1 had started, and the forced P1_1 cut it. The control's
+RUN1 cannot land there, but DONE from the soft start is asynchronous and can.
+
+Fix. The hold is a flip-flop loaded as P1 rises, so it only changes early in P1, while P1_1 is
+high anyway and P2 is low. The bench's running figures at tt became 9.997 ns for the shortest
+pulse and 18 ps of overlap, with no sequence miss.
+
+A low-range initial state with a node on the wrong rail
+-------------------------------------------------------
+
+The first low-range restart run at tt (``make stress STRESS=restart_lo``) put 1.15 VDD across
+slice 1's doubler when EN fell.
+
+Cause. The bench's initial state placed both slices in the P2 state, while the low range holds
+slice 1 with P1_1 high. Slice 1 then ran with B1 parked on V2 and its plate low, the state R2
+describes, until EN fell. The pump itself never reaches that state, because slice 1 enters its
+hold from a running P1.
+
+Fix. The initial state puts slice 1 in its hold state in the low range (A1 and C1 on the
+output rails). The rerun at tt gave 1.07 VDD for the pump.
+
+Forward bias while the pump takes up a load
+-------------------------------------------
+
+The restart and start-up decks under 100 uA forward-bias the tripler's p+ nodes into the OUT
+n-well by more than the 0.5 V that the project allows while EN is high and at restarts.
+
+Cause. While the soft-start swing is below the switches' threshold the cells deliver almost
+nothing, so the load is carried by the bypass NMOS and by the p+ junctions themselves. The
+bypass needs its threshold with body effect, 0.6 to 0.9 V at 100 uA, so OUT sits that far under
+V2 and the tripler's nodes, which follow V2, forward-bias the OUT n-well. After a 200 ns EN
+pulse the park, the 16-clock rest count and the soft start's dead time add up to about 0.8 us
+with the load drawing from OUT alone.
+
+Attempts, each with the run that measured it:
+
+1. Return to rest before the ramp (this design): 0.88 V after a 200 ns pulse under 100 uA
+   (0.95 V at slow), and 0.58 V at start-up from zero at tt (CI run 1 of commit 99014db).
+2. Bypasses 8 times wider (16 um) in both stages: no change, 0.888 V after the same pulse at tt
+   (a scratch run of the whole pump from the hi bench's initial state, EN low from 0.51 to
+   0.71 us under 100 uA, with the tripler and doubler node voltages saved). The bypass is not
+   the limit; its threshold is.
+3. Not tried: a soft start whose swing begins at the switches' threshold, a switched n-well or
+   a bypass gate above both rails. The review found the last two outside this plan.
+
+The rows stay on the pending list with their figures.

@@ -3,24 +3,22 @@ import pytest
 
 from ledrail import LedrailError
 from ledrail.events import highest, kept_windows, low_stretches, rail_return
+from test_pulses import square
 
 
-def square(edges, end=100.0, step=0.01):
-    time = np.arange(0.0, end + step / 2, step)
-    level = np.ones_like(time)
-    for start, stop in edges:
-        level[(time >= start) & (time < stop)] = 0.0
-    return time, level
+def enable_with(lows):
+    time, level = square(lows)
+    return time, 1.0 - level
 
 
 def test_low_stretches_in_order():
-    time, enable = square([(10, 12), (40, 70)])
+    time, enable = enable_with([(10, 12), (40, 70)])
     stretches = low_stretches(time, enable, 0.5)
     assert [(round(fall, 1), round(rise, 1)) for fall, rise in stretches] == [(10.0, 12.0), (40.0, 70.0)]
 
 
 def test_low_at_start_and_never_raised():
-    time, enable = square([(0, 5), (90, 200)])
+    time, enable = enable_with([(0, 5), (90, 200)])
     stretches = low_stretches(time, enable, 0.5)
     assert stretches[0] == (0.0, pytest.approx(5.0, abs=0.01))
     assert stretches[1][0] == pytest.approx(90.0, abs=0.01)

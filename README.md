@@ -5,7 +5,8 @@ bias rail, at least 2.8 V at 100 uA, using sg13_lv devices only. Two cross-coupl
 stacked: a doubler lifts VDD to an internal 2VDD rail (V2), and a tripler of the same form sits on
 V2 and lifts it by one more VDD to OUT. Every flying capacitor's bottom plate swings 0 to VDD, so
 no gate oxide or channel sees more than one supply in steady state. A soft start ramps the
-drivers' supply after every enable. The pump runs open loop at 50 MHz, and the core is built as
+drivers' supply after every enable, and while the pump is stopped a discharge block returns OUT
+to V2 and V2 to VDD, so that every enable starts from rest. The pump runs open loop at 50 MHz, and the core is built as
 two equal slices, so RNG selects one slice (low range, 20 uA) or both (high range, 100 uA).
 
 ```
@@ -16,6 +17,7 @@ two equal slices, so RNG selects one slice (low range, 20 uA) or both (high rang
  VDD --> doubler x2 (A, B: 9 pF per slice) --> V2 (22 pF) --> core: tripler x2 (C, D: 9 pF per slice) --> OUT (40 pF)
   |                                            |                                                         |
   +------------------ 1 Mohm ----------------- V2 ----------------------- 1 Mohm -----------------------+ bleeder
+  +-------------- discharge (run0 low) -------- V2 ------------------ discharge (run0 low) ----------------+
 ```
 
 ## Pins and blocks
@@ -36,54 +38,83 @@ EN must stay low until VDD is inside its range. EN and RNG are asynchronous to C
 | ledrail_ctrl | `rtl/ledrail_ctrl.sv` | clk en rng run0 run1 |
 | phasegen | `spice/phasegen.sp` | CLK RUN0 RUN1 DONE P1_0 P2_0 P1_1 P2_1 VDD VSS |
 | softstart | `spice/softstart.sp` | RUN0 VDRV DONE VDD VSS |
-| driver | `spice/driver.sp` | IN OUT VDRV VSS |
+| driver | `spice/driver.sp` | IN OUT VDRV VDD VSS |
 | doubler | `spice/doubler.sp` | A B V2 VDD VSS |
 | tripler | `spice/tripler.sp` | C D OUT V2 VSS |
-| core | `spice/core.sp` | P1_0 P2_0 P1_1 P2_1 OUT V2 VDRV VSS |
+| core | `spice/core.sp` | P1_0 P2_0 P1_1 P2_1 OUT V2 VDRV VDD VSS |
 | bleeder | `spice/bleeder.sp` | OUT V2 VDD VSS |
+| discharge | `spice/discharge.sp` | RUN0 OUT V2 VDD VSS |
 | ledrail | `spice/ledrail.sp` | CLK EN RNG OUT VDD VSS |
 
-The soft start reports DONE once its ramp has finished. Until then slice 1 keeps switching
-whatever RNG says, so it never enters its hold with a node on the wrong rail. The top level
+The control holds run0 low for 16 clocks after EN rises, which covers the slowest return of the
+rails to rest. The soft start reports DONE once its ramp has finished. Until then slice 1 keeps
+switching whatever RNG says, so it never enters its hold with a node on the wrong rail. The top level
 carries a 22 pF V2 reservoir, a 40 pF output capacitor and a 20 pF VDRV reservoir, and one
 small wire resistance in each supply and rail branch, which the testbenches use to split the
 supply current by block.
 
 ## Results
 
-The figures come from the CI sign-off run of 2026-12-24 (`signoff run signoff/ledrail.toml`
-in a fresh clone at commit 3f96648, 1235 s of wall time on 8 cores), schematic netlists with
-estimated wire loads and MIM bottom plates. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
--40 C, res wcs, cap bcs) and fast (ff, 1.32 V, 125 C, res bcs, cap wcs). A row marked at
-1.08 V runs each corner at VDD 1.08 V.
+Most figures come from CI run 1: `.ci/run` in a fresh clone at commit 99014db on 2026-12-25,
+with the core drawn, extracted by signoff and simulated in place of its schematic in every
+whole-pump bench. Its wall times were 551 s for `signoff/core.toml`, 3511 s for
+`signoff/ledrail.toml` and 3522 s in all, on 8 cores shared with a crossing sweep. After that
+run the discharge block's gate latches were changed (power-up capacitors and wider plate
+drivers, `doc/failures.rst`). The pump rows were rerun on the final commit with `make stress`
+at the corner each one had missed, and those figures are marked "rerun". Corners are tt
+(1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res wcs, cap bcs) and fast (ff, 1.32 V, 125 C, res bcs,
+cap wcs). A row marked at 1.08 V runs each corner at VDD 1.08 V. Every figure is on the
+transistors with the extracted core and the other blocks as schematics.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| vout_typ, output at 100 uA, high range | at least 2.8 V | 3.412 V | | | met |
-| vout_hi, output at 100 uA, high range, 1.08 V | at least 2.8 V | 3.045 V | 3.023 V | 3.061 V | met |
-| vout_lo, output at 20 uA, low range, 1.08 V | at least 2.8 V | 3.129 V | 3.114 V | 3.136 V | met |
-| stress, worst \|Vgs\|, \|Vgd\|, \|Vds\| over VDD | at most 1.1 | 1.332 | 1.421 | 1.235 | pending |
-| ripple_hi, 100 uA | at most 40 mV | 13.9 mV | 13.8 mV | 14.4 mV | met |
-| ripple_lo, 20 uA | at most 40 mV | 5.7 mV | 5.8 mV | 6.0 mV | met |
-| ripple_mismatch, 8 fixed-seed samples | at most 40 mV | 13.8 to 14.4 mV | | | met |
-| rise, zero to 90% under 100 uA | at most 3 us | 1.35 us | 2.31 us | 0.79 us | met |
-| efficiency at 100 uA | at least 60% | 63.5% | | | met |
-| power, supply at 100 uA | at most 1.0 mW | 0.538 mW | | | met |
-| efficiency_stretch | at least 70% | 63.5% | | | stretch, missed |
-| ripple_stretch | at most 20 mV | 13.9 mV | | | stretch, met |
+| vout_typ, output at 100 uA, high range | at least 2.8 V | 3.436 V | | | met |
+| vout_hi, output at 100 uA, high range, 1.08 V | at least 2.8 V | 3.071 V | 3.057 V | 3.080 V | met |
+| vout_hi of `signoff/core.toml`, the same row in the drawn core's configuration | at least 2.8 V | 3.071 V | 3.057 V | 3.080 V | open, tool row in `signoff/pending` |
+| vout_lo, output at 20 uA, low range, 1.08 V | at least 2.8 V | 3.155 V | 3.150 V | 3.158 V | met |
+| stress, worst \|Vgs\|, \|Vgd\|, \|Vds\| over VDD, all devices | at most 1.1 | 1.331 | 1.421 | 1.235 (rerun) | pending |
+| ripple_hi, 100 uA | at most 40 mV | 7.0 mV | 6.4 mV | 7.9 mV | met |
+| ripple_lo, 20 uA | at most 40 mV | 2.1 mV | 1.7 mV | 2.6 mV | met |
+| ripple_mismatch, 8 fixed-seed samples | at most 40 mV | 6.8 to 7.4 mV | | | met |
+| rise, zero to 90% under 100 uA | at most 3 us | 1.64 us | 2.58 us | 0.98 us | met |
+| efficiency at 100 uA | at least 60% | 65.1% | | | met |
+| power, supply at 100 uA | at most 1.0 mW | 0.528 mW | | | met |
+| efficiency_stretch | at least 70% | 65.1% | | | stretch, missed |
+| ripple_stretch | at most 20 mV | 7.0 mV | | | stretch, met |
 | model, against the transistors | at most 3% | | | | pending, not built |
 | ctrl_bench, ctrl_reset | 0 | | | | pending, not built |
 | ctrl_setup, ctrl_hold, ctrl_route | slack 0 ns or more, 0 violations | | | | pending, not built |
 
-At tt and 100 uA the hi bench of the same run splits the 448 uA drawn from VDD as drivers and
-soft start 331 uA, doubler refill 101 uA and phase generator with control 17 uA, while the
-bleeder returns 1 uA. The reverse charge through the cells' rails is 807 fC per edge. The stress
-figure comes from the control's flip-flops (sg13g2_dfrbpq_1) at an EN fall with CLK low, at
-every corner: 1.33, 1.42 and 1.24 VDD at tt, slow and fast. In the same stress runs the phase
-generator reaches 1.21, 1.25 and 1.16 VDD, the drivers 1.05, 1.08 and 1.03, the tripler 1.04,
-1.03 and 1.03, and the doubler 1.10, 1.06 and 1.06, its worst after a 200 ns EN pulse at no
-load (these per-block figures were read from the run's raw files with the stress monitor,
-grouped by instance). `signoff/pending` and `doc/design_review.rst` give the causes.
+Rows of the project's own:
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| phase_shortest, shortest phase pulse around every decision point but RUN0 rising | at least 9.5 ns | 9.997 ns | 9.999 ns | 9.986 ns | met |
+| phase_overlap | at most 50 ps | 18.3 ps | 29.6 ps | 15.4 ps | met |
+| phase_misses | 0 | 0 | 0 | 0 | met |
+| pump_* (pump devices over VDD), start-up deck | at most 1.1 | 1.073 | 1.098 | 1.084 (rerun) | met |
+| pump_* , restart decks | at most 1.1 | 1.074 to 1.075 | 1.076 to 1.077 (rerun) | 1.074 to 1.084 | met |
+| forward_* , no-load restarts and EN raised during the return | at most 0.5 V | 0.35 to 0.46 V | 0.41 to 0.47 V | 0.45 to 0.47 V | met |
+| forward_* , start-up and restarts under load, low range at slow | at most 0.5 V | 0.46 to 0.96 V | 0.61 to 0.98 V | 0.47 to 0.75 V | pending |
+| layout rules (LU.b, wide-metal spacing) on the drawn core | 0 violations | 0 | | | met |
+
+The restart pump rows missed at slow in CI run 1 (1.107 to 1.113), set by the discharge block's
+plate drivers. The reruns at slow on the final commit (`make stress STRESS=restart_p1`,
+`restart_load_p1`, `restart_lo` and `restart_bleed`, `CORNER=slow`) gave 1.076 to 1.077.
+
+The drawn core is 226.985 um by 134.585 um (0.0306 mm2), DRC clean in the kit's deck and
+matched by LVS (34 devices, 9 ports) in both CI runs. Its extraction adds 688 fF of wiring,
+53 to 63 fF on each flying node and 92 to 125 fF on each bottom plate.
+
+![Core layout](doc/core_layout.png)
+
+At tt and 100 uA the hi bench of CI run 1 splits the supply current as drivers and soft start
+314 uA, doubler refill 101 uA and phase generator with control 25 uA, while the bleeder returns
+1 uA. The reverse charge through the cells' rails is 221 fC per edge, down from 807 fC before
+the plates were made to cross at mid-swing. The stress row is set by the control's flip-flops
+(sg13g2_dfrbpq_1) at an EN fall with CLK low. `signoff/pending`, `doc/design_review.rst` and
+`doc/failures.rst` give the causes of every open row. The crossing corners are in
+`doc/crossings.rst`.
 
 Only `SIGNOFF PASS` is a sign-off. While a row or part stands in `signoff/pending` the last line
 of the sign-off run is `SIGNOFF OPEN`, and no release is cut.
@@ -102,33 +133,36 @@ Both work on a fresh clone. The Makefile installs the Python packages that it ne
 
 | Target | What it does |
 |---|---|
-| `make sim CORNER=slow RANGE=hi` | runs the whole pump at one corner (tt, slow or fast, from `signoff/ledrail.limits.toml`) in one range (hi at 100 uA, lo at 20 uA), and prints Vout, ripple, efficiency, supply power, the supply current by block, the device count and the CPU time |
-| `make stress CORNER=tt` | runs the stress deck and prints the worst \|Vgs\|, \|Vgd\| and \|Vds\| of every device, the junction voltages and the ratio to the supply |
-| `make stress-nets` | writes the list of every device net that the stress deck saves (`build/stress/nets.save`) |
+| `make sim CORNER=slow RANGE=hi` | runs the whole pump at one corner (tt, slow or fast, from `signoff/ledrail.limits.toml`) in one range (hi at 100 uA, lo at 20 uA), with the extracted core, and prints Vout, ripple, efficiency, supply power, the supply current by block, the reverse charge per edge, the device count and the CPU time |
+| `make stress CORNER=tt` | runs the start-up, range and power-down deck and prints the worst \|Vgs\|, \|Vgd\| and \|Vds\| of every device, the junction voltages, the forward bias and the ratio to the supply; `STRESS=restart_p1` (or any restart bench, or `park_load`) runs one restart deck instead |
+| `make layout` | draws the core with the kit's PCells and writes `build/layout/core.gds` |
+| `make crossings` | runs the phase generator, hi and startup benches at the crossing corners and writes `doc/crossings.rst` |
+| `make stress-nets` | writes the list of every device net that the stress decks save, from the extracted core (`build/stress/nets.save`) |
 | `make ctrl` | synthesises `rtl/ledrail_ctrl.sv` to sg13g2 standard cells and writes `build/ctrl/ledrail_ctrl.sp` |
 | `make test` | runs the Python tests |
-| `make signoff` | runs `signoff run signoff/ledrail.toml` whole |
-| `make check` | everything CI does: the tests and the whole sign-off run |
+| `make signoff` | runs `signoff run` whole on `signoff/core.toml` and `signoff/ledrail.toml` |
+| `make check` | everything CI does: the tests and both sign-off runs |
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 | every bench, with `num_threads=1` |
-| IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, cap_cmim, rhigh and the sg13g2 standard cells |
+| IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, cap_cmim, rhigh, the PCells and the sg13g2 standard cells |
+| KLayout 0.30 and its Python module | the core's layout script, its picture and the project's rule check |
 | Yosys (with read_slang) | synthesis of the control logic |
-| Python 3.11 with numpy and pytest | the measurement package `ledrail/` and its tests |
-| signoff | the project's sign-off command: it runs every bench at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off |
+| Python 3.11 with numpy, pytest and klayout | the measurement package `ledrail/` and its tests |
+| signoff | the project's sign-off command: DRC, LVS and extraction of the core, and every bench at every corner held to the specification. Only a last line of `SIGNOFF PASS` is signed off |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block: phasegen, softstart, driver, doubler, tripler, core, bleeder and the top ledrail |
+| `spice/` | one hand-written subcircuit a block: phasegen, softstart, driver, doubler, tripler, core, bleeder, discharge and the top ledrail |
 | `rtl/` | the control logic |
-| `benches/` | the ngspice testbenches (hi, lo, startup, stress) and block testbenches |
-| `ledrail/` | ripple, power and stress measurements, the raw-file reader and the benches' post step |
-| `scripts/` | control netlist writer, stress net list, corner look-up |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design failures |
-| `tests/` | Python tests, with their inputs in `tests/cases/` |
+| `benches/` | the ngspice testbenches: hi, lo, startup, stress, the restart and park decks, the phase generator bench, and the crossing corners |
+| `ledrail/` | ripple, power, stress, event and layout-rule measurements, the raw-file reader and the benches' post step |
+| `scripts/` | layout script and picture, control netlist writer, stress net list, crossing sweep, corner look-up |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, design failures, crossing corners and the layout picture |
+| `tests/` | Python tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
