@@ -86,7 +86,7 @@ is the hand estimate of the review.
      - EN pulsed low for 200 ns at no load with the rails up. The parked cells hold one VDD too
        much on one capacitor, and the latch flip part-way up the ramp moves that charge at once.
      - high
-     - The discharge block and the 16-clock rest count (R10).
+     - The discharge block and the 8-clock rest count (R10).
      - ``restart_p1``, ``restart_p2``: pump devices at 1.074 VDD at tt in CI run 1.
    * - S2
      - Enabling in the low range sends slice 1 straight to its hold, with C1 still on the wrong
@@ -111,7 +111,8 @@ is the hand estimate of the review.
      - high
      - ``discharge`` closes PMOS paths from OUT to V2 and from V2 to VDD (V2's twice as wide)
        while run0 is low, their gates driven by doubler-style latches on the rails, and the
-       control holds run0 low for 16 clocks after EN rises.
+       control holds run0 low for 8 clocks after EN rises. The soft start lifts VDRV at once
+       to about one NMOS threshold before its ramp.
      - The restart decks at every corner, with rows of the project's own on the pump's devices
        (at most 1.1 VDD) and on the forward bias (at most 0.5 V). The no-load restarts meet
        both. Under load the forward bias is not met (0.88 V at tt in CI run 1): while the

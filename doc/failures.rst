@@ -156,6 +156,24 @@ hold from a running P1.
 Fix. The initial state puts slice 1 in its hold state in the low range (A1 and C1 on the
 output rails). The rerun at tt gave 1.07 VDD for the pump.
 
+A low-range restart that stopped on its time step
+-------------------------------------------------
+
+CI run 2 (commit e6cdc98) stopped the low-range restart deck at tt with "timestep too small" at
+2.54 us, near the end of the soft-start ramp, with the trouble reported at the clock input. The
+run gave no figure for pump_restart_lo or forward_restart_lo at tt, so the sign-off failed. The
+same deck with ``maxord=2`` failed at the same point.
+
+Cause. Not found. The waveforms up to the stop were not read node by node. The other seven
+restart and start-up decks of the same circuit ran through at every corner, and the same deck
+ran through at slow and fast, so we take it for a convergence trouble of the simulator rather
+than a fault of the circuit.
+
+Fix. The deck sets ``rshunt=1e12``, a 1 Tohm shunt from every node to ground, which loads no node
+measurably (1 pA at 1 V, against the bleeder's 1 uA). A ``signoff sim`` of the deck at tt then
+ran through (pump 1.075 x VDD, forward bias 0.46 V), and CI run 3 (commit 03cf423) ran it at all
+three corners. The other decks keep the default.
+
 Forward bias while the pump takes up a load
 -------------------------------------------
 
@@ -169,15 +187,36 @@ V2 and the tripler's nodes, which follow V2, forward-bias the OUT n-well. After 
 pulse the park, the 16-clock rest count and the soft start's dead time add up to about 0.8 us
 with the load drawing from OUT alone.
 
+The cells' own p+ nodes are not the only ones. A parked flying node keeps its charge while
+OUT falls, so C and D forward-bias the OUT n-well during the rest itself under load. At start-up
+from zero the discharge block's switches put V2's p+ in the OUT n-well and VDD's p+ in the V2
+n-well, and both bypasses leave each rail a threshold under the one below it, so those
+junctions see about one threshold. The gate latch of OUT's switch is kicked above OUT when run0
+rises while OUT lies under V2.
+
 Attempts, each with the run that measured it:
 
-1. Return to rest before the ramp (this design): 0.88 V after a 200 ns pulse under 100 uA
-   (0.95 V at slow), and 0.58 V at start-up from zero at tt (CI run 1 of commit 99014db).
+1. Return to rest before the ramp (the discharge block and a 16-clock rest count): 0.88 V after
+   a 200 ns pulse under 100 uA (0.95 V at slow), and 0.58 V at start-up from zero at tt (CI run
+   1 of commit 99014db).
 2. Bypasses 8 times wider (16 um) in both stages: no change, 0.888 V after the same pulse at tt
    (a scratch run of the whole pump from the hi bench's initial state, EN low from 0.51 to
    0.71 us under 100 uA, with the tripler and doubler node voltages saved). The bypass is not
    the limit; its threshold is.
-3. Not tried: a soft start whose swing begins at the switches' threshold, a switched n-well or
-   a bypass gate above both rails. The review found the last two outside this plan.
+3. A soft start that lifts VDRV at once to about one NMOS threshold (0.57 V at tt, 0.58 V at slow) and ramps
+   from there, so the cells deliver from the first edge, and then a rest count of 8 clocks
+   instead of 16, so the load draws on OUT alone for 160 ns less. Scratch runs with ``make
+   stress`` on a copy of the tree, one deck at one corner each. The floor alone: 0.84 V after
+   the 200 ns pulse under 100 uA at tt, and at start-up from zero 0.46 V at tt (met), 0.60 V at
+   slow and 0.63 V at fast, where the discharge block's junctions set the figure. With the
+   shorter count as well: 0.56 V after the pulse at tt but still 0.95 V at slow, where the
+   parked flying nodes forward-bias during the rest, 0.47 V for the low-range restart at slow
+   (0.70 V before), and 0.97 V for the restart after 2 us parked at tt. The rise at slow fell
+   from 2.58 us to 1.42 us, and the pump's devices stayed within 1.084 VDD in every one of
+   these runs. The design keeps both changes.
 
-The rows stay on the pending list with their figures.
+Not tried: a switched n-well or a bypass gate above both rails, which the review found outside
+this plan, and NMOS discharge switches, which would remove the discharge block's p+ from the
+wells but leave the rails a body-effect threshold (about 0.7 V) from rest instead of 0.5 V.
+
+The rows still missed stay on the pending list with their figures.

@@ -9,7 +9,7 @@ module ledrail_ctrl (
 
   // Clocks that run0 is held low after EN rises, so that the discharge paths
   // have returned the rails to rest before the soft start ramps again
-  localparam int REST_BITS = 4;
+  localparam int REST_BITS = 3;
 
   logic run0_meta;
   logic run1_meta;

@@ -13,6 +13,13 @@ XCM GATE VDRV cap_cmim w=26u l=26u                          ; 1 pF
 XRS GATE SINK VSS rhigh w=0.5u l=150u                        ; about 450 kohm, 1.5 uA at the plateau
 XMNS SINK RUN0 VSS VSS sg13_lv_nmos w=1u l=0.13u
 
+* RAMP FLOOR
+* The cells deliver nothing until the swing passes their switches' threshold, so GATE is pulled
+* straight down until VDRV reaches about one NMOS threshold, and the ramp goes on from there
+XMPL LOW VDRV VDD VDD sg13_lv_pmos w=0.15u l=1u          ; weak, so LOW falls once VDRV is near the NMOS threshold
+XMNL LOW VDRV VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMNK GATE LOW SINK VSS sg13_lv_nmos w=0.3u l=0.13u        ; tens of uA, slews VDRV in about 10 ns through CM
+
 * PARKING
 XMPR GATE RUN0 VDD VDD sg13_lv_pmos w=2u l=0.13u            ; header off while RUN0 is low
 XMNC VDRV RUNB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2        ; drivers' supply pulled down at once

@@ -46,8 +46,11 @@ EN must stay low until VDD is inside its range. EN and RNG are asynchronous to C
 | discharge | `spice/discharge.sp` | RUN0 OUT V2 VDD VSS |
 | ledrail | `spice/ledrail.sp` | CLK EN RNG OUT VDD VSS |
 
-The control holds run0 low for 16 clocks after EN rises, which covers the slowest return of the
-rails to rest. The soft start reports DONE once its ramp has finished. Until then slice 1 keeps
+The control holds run0 low for 8 clocks after EN rises. With the 200 ns or more that EN is
+low, that covers the return of the rails to within about 0.5 V of rest, and it keeps short the
+time that a load draws on OUT alone. The soft start lifts VDRV at once to about one NMOS
+threshold, where the cells begin to deliver, and ramps it from there to VDD in about 0.5 us. It
+reports DONE once its ramp has finished. Until then slice 1 keeps
 switching whatever RNG says, so it never enters its hold with a node on the wrong rail. The top level
 carries a 22 pF V2 reservoir, a 40 pF output capacitor and a 20 pF VDRV reservoir, and one
 small wire resistance in each supply and rail branch, which the testbenches use to split the
