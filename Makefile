@@ -45,9 +45,12 @@ build/extracted/core.spice: build/layout/core.gds spice/core.sp signoff/core.tom
 
 # STRESS MONITOR NETS
 CELLS := build/ctrl/ledrail_ctrl.sp build/extracted/core.spice $(addprefix spice/,phasegen.sp softstart.sp driver.sp doubler.sp tripler.sp bleeder.sp discharge.sp)
-stress-nets: build/stress/nets.save
+stress-nets: build/stress/nets.save build/stress/junctions.save
 build/stress/nets.save: benches/stress.sp benches/fixture.sp spice/core.sp spice/ledrail.sp $(CELLS) scripts/stress_saves.py
 	$(PYTHON) scripts/stress_saves.py $@ benches/stress.sp $(CELLS)
+# The parked-under-load deck saves the junction currents of the pumped n-wells as well
+build/stress/junctions.save: build/stress/nets.save
+	$(PYTHON) scripts/stress_saves.py --junctions out,xdut.outc,xdut.v2,xdut.v2d $@ benches/stress.sp $(CELLS)
 
 # SIMULATION
 sim: tools deps ctrl layout

@@ -1,6 +1,7 @@
 ledrail restart, EN held low for 2 us under 100 uA, then raised
 .param iload=100 range=1 ten=0.51u tlow=2u
 .include restart.sp
+.include ../build/stress/junctions.save
 
 .control
 set num_threads=1

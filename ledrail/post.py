@@ -32,6 +32,9 @@ PLATE_SETTLE = 20e-9
 
 LOGIC_PREFIXES = ("xdut.xctrl.", "xdut.xpg.")
 
+# Pumped n-wells whose p+ junctions carry the load while the pump is parked under it
+PARK_WELLS = {"out": ("out", "xdut.outc"), "v2": ("xdut.v2", "xdut.v2d")}
+
 PLATES = ["xdut.ba0", "xdut.bb0", "xdut.ba1", "xdut.bb1",
           "xdut.xcore.bc0", "xdut.xcore.bd0", "xdut.xcore.bc1", "xdut.xcore.bd1"]
 
@@ -174,6 +177,10 @@ def stress_run(folder, figures, bench):
     if parked:
         figures["forward_park_v"] = max(stress.measure(wave, devices, vdd, low, high).forward_v
                                         for low, high in parked)
+        for well, nets in PARK_WELLS.items():
+            currents = [stress.junction_current(wave, devices, nets, low, high) for low, high in parked]
+            figures[f"park_junction_{well}_peak_ua"] = 1e6 * max(peak for peak, _, _ in currents)
+            figures[f"park_junction_{well}_mean_ua"] = 1e6 * max(mean for _, mean, _ in currents)
 
     # Parked plates and the return to rest after every EN fall
     if stretches:

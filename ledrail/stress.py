@@ -8,7 +8,7 @@ import numpy as np
 
 from ledrail import LedrailError, parse_number
 from ledrail import rawfile
-from ledrail.power import window
+from ledrail.power import average, window
 
 MOS_KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
@@ -381,6 +381,33 @@ def measure(wave, devices, vdd, start=None, stop=None):
         results.append(DeviceStress(device, *vgs, *vgd, *vds, *junction, *forward))
 
     return StressReport(results, vdd, float(clipped_time[0]), float(clipped_time[-1]))
+
+
+# JUNCTION CURRENT
+
+def junction_vectors(device):
+    """The kit's PSP instance inside a sg13_lv device reports each junction's current."""
+    model = next(name for name, kind in MOS_KINDS.items() if kind == device.kind)
+    return [f"i(@n.{device.name}.n{model}[{part}])" for part in ("ijs", "ijd")]
+
+
+def junction_current(wave, devices, wells, start=None, stop=None):
+    """Peak and mean of the summed junction current of the PMOS whose n-well is on one of wells.
+
+    The instance reports a forward-biased junction as positive current, whichever terminal it is.
+    """
+    wells = set(wells)
+    chosen = [device for device in devices if device.kind == "pmos" and device.bulk in wells]
+    if not chosen:
+        raise LedrailError(f"no sg13_lv_pmos with its n-well on {', '.join(sorted(wells))}")
+    names = [name for device in chosen for name in junction_vectors(device)]
+    missing = [name for name in names if not wave.has(name)]
+    if missing:
+        more = f" and {len(missing) - 3} more" if len(missing) > 3 else ""
+        raise LedrailError(f"{wave.path}: junction currents not saved: {', '.join(missing[:3])}{more}")
+    total = sum(wave.vector(name) for name in names)
+    peak = float(np.max(window(wave.time, total, start, stop)[1]))
+    return peak, average(wave.time, total, start, stop), len(chosen)
 
 
 # COMMAND LINE

@@ -7,7 +7,7 @@ import pytest
 
 from generated import FOLDER
 from ledrail import LedrailError, rawfile
-from ledrail.stress import load_devices, measure
+from ledrail.stress import junction_current, junction_vectors, load_devices, measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -243,6 +243,56 @@ def test_pmos_junctions(tmp_path):
     assert entry.junction_time == 2e-9
     assert entry.forward == pytest.approx(0.2, rel=1e-12)
     assert entry.forward_time == 1e-9
+
+
+# JUNCTION CURRENT
+
+WELL_DECK = "xa c g out out sg13_lv_pmos\nxb out g d out sg13_lv_pmos\nxc a g v2 v2 sg13_lv_pmos\nxn c g out 0 sg13_lv_nmos\n"
+
+
+def junction_wave(**currents):
+    time = [0, 1e-6, 2e-6, 3e-6, 4e-6]
+    nets = {f"i(@n.{name}.nsg13_lv_pmos[{part}])": values
+            for name, parts in currents.items() for part, values in parts.items()}
+    return Wave(time, **nets)
+
+
+def test_junction_vectors_name_the_kit_instance(tmp_path):
+    devices = load_devices(write_deck(tmp_path, WELL_DECK))
+    assert junction_vectors(devices[0]) == ["i(@n.xa.nsg13_lv_pmos[ijs])", "i(@n.xa.nsg13_lv_pmos[ijd])"]
+    assert junction_vectors(devices[3]) == ["i(@n.xn.nsg13_lv_nmos[ijs])", "i(@n.xn.nsg13_lv_nmos[ijd])"]
+
+
+def test_junction_current_sums_the_chosen_well(tmp_path):
+    devices = load_devices(write_deck(tmp_path, WELL_DECK))
+    zero = [0, 0, 0, 0, 0]
+    wave = junction_wave(
+        xa={"ijs": [0, 10e-6, 30e-6, 10e-6, 0], "ijd": zero},
+        xb={"ijs": zero, "ijd": [0, 0, 20e-6, 20e-6, 0]},
+        xc={"ijs": [1e-3] * 5, "ijd": [1e-3] * 5},
+    )
+    peak, mean, count = junction_current(wave, devices, ["out"])
+    assert count == 2
+    assert peak == pytest.approx(50e-6, rel=1e-12)
+    # trapezoids of 5, 30, 40 and 15 uA us over 4 us
+    assert mean == pytest.approx(22.5e-6, rel=1e-12)
+    peak, mean, _ = junction_current(wave, devices, ["out"], 2e-6, 3e-6)
+    assert peak == pytest.approx(50e-6, rel=1e-12)
+    assert mean == pytest.approx(40e-6, rel=1e-12)
+
+
+def test_junction_current_needs_every_vector(tmp_path):
+    devices = load_devices(write_deck(tmp_path, WELL_DECK))
+    zero = [0, 0, 0, 0, 0]
+    wave = junction_wave(xa={"ijs": zero, "ijd": zero}, xb={"ijs": zero})
+    with pytest.raises(LedrailError, match=r"junction currents not saved: i\(@n\.xb\.nsg13_lv_pmos\[ijd\]\)"):
+        junction_current(wave, devices, ["out"])
+
+
+def test_junction_current_needs_a_device_on_the_well(tmp_path):
+    devices = load_devices(write_deck(tmp_path, WELL_DECK))
+    with pytest.raises(LedrailError, match="no sg13_lv_pmos with its n-well on vddx"):
+        junction_current(junction_wave(), devices, ["vddx"])
 
 
 # COMMAND LINE
