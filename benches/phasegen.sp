@@ -523,7 +523,7 @@ echo overlap_ps = $&x
 let x = mean(groupmiss)*5
 echo misses = $&x
 
-* Running: every group but RUN0 rising, whose pulses meet a soft start still at zero
+* Running: every group but RUN0 rising, where a short or skipped first pulse only prolongs the parked state
 let running = vector(5)*0 + 1
 let running[1] = 0
 let x = 1

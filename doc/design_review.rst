@@ -137,9 +137,11 @@ is the hand estimate of the review.
      - ``phasegen`` bench, rows ``phase_shortest``, ``phase_overlap`` and ``phase_misses`` on
        every decision except RUN0 rising. CI run 1: 9.987 to 9.999 ns, 15 to 30 ps and no miss.
        The RUN0-rising decision (138 ps at tt, 209 ps at slow, 115 ps at fast, where the
-       control's release lands) can shorten the first pulse to 9.24 ns or let one slice skip its
-       first P2. That is shown harmless: the soft start holds VDRV at zero for its first
-       hundreds of nanoseconds, so no plate moves.
+       control's release lands) can shorten the first pulse to 9.24 ns or let slice 1 skip its
+       first P2 (CI run 4). That is shown harmless: both outcomes leave a slice with both plates
+       low for part of a period, which is the parked state that the release starts from, and
+       no pulse overlaps its complement. Since the ramp floor (R10) VDRV reaches about 0.57 V
+       within 20 ns of RUN0 at tt, so the first pulses move the plates by up to that much.
    * - R13
      - CI time, with the stress deck as the critical path while five cores idle.
      - medium

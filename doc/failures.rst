@@ -84,9 +84,11 @@ With RUN0 at the VSS end, an enable latch must discharge its stack node as well 
 sets, so it sets later after RUN0 rises, and RUN0 from the control rises inside the phase
 transition (209 ps after CLK at tt). The phase generator's CI bench now finds each latch's
 decision point by bisection. Around the RUN0-rising decision the first pulse can come short
-(9.82 ns at tt) or a slice can skip its first P2, but VDRV is still at zero then, since the
-soft start's header takes about 250 ns to turn on, so no plate moves. The bench prints that
-group apart and holds the rows to every other decision.
+(9.82 ns at tt) or a slice can skip its first P2. Either way the slice keeps both plates low
+for part of a period, the parked state that the release starts from, and no pulse overlaps its
+complement. When this was first found VDRV was still at zero then; since the ramp floor of the
+third forward-bias attempt below, VDRV reaches about 0.57 V within 20 ns of RUN0 at tt. The
+bench prints that group apart and holds the rows to every other decision.
 
 Three attempts on the stress row, each with the run that measured it:
 

@@ -15,7 +15,7 @@ CONFIG = "benches/crossings.toml"
 OUT = "build/crossings"
 DOC = "doc/crossings.rst"
 BENCHES = ["phasegen", "startup", "hi"]
-WORKERS = 2
+WORKERS = 8
 
 # Lines 'name = number' as signoff reads them from a deck's log and a post's output
 VALUE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)")

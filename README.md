@@ -140,7 +140,7 @@ Both work on a fresh clone. The Makefile installs the Python packages that it ne
 | `make stress CORNER=tt` | runs the start-up, range and power-down deck and prints the worst \|Vgs\|, \|Vgd\| and \|Vds\| of every device, the junction voltages, the forward bias and the ratio to the supply; `STRESS=restart_p1` (or any restart bench, or `park_load`) runs one restart deck instead |
 | `make layout` | draws the core with the kit's PCells and writes `build/layout/core.gds` |
 | `make crossings` | runs the phase generator, hi and startup benches at the crossing corners and writes `doc/crossings.rst` |
-| `make stress-nets` | writes the list of every device net that the stress decks save, from the extracted core (`build/stress/nets.save`) |
+| `make stress-nets` | writes the list of every device net that the stress decks save, from the extracted core (`build/stress/nets.save`), and the junction currents of the PMOS in the OUT and V2 n-wells that the parked-under-load deck saves (`build/stress/junctions.save`) |
 | `make ctrl` | synthesises `rtl/ledrail_ctrl.sv` to sg13g2 standard cells and writes `build/ctrl/ledrail_ctrl.sp` |
 | `make test` | runs the Python tests |
 | `make signoff` | runs `signoff run` whole on `signoff/core.toml` and `signoff/ledrail.toml` |
