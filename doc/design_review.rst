@@ -3,11 +3,12 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation (R1 to R8), a second
 reading added two cases (S1, S2), and the first whole-pump circuit was reviewed from its own
-netlists and waveforms (R9 to R16). Each finding below has its failing case, its severity, the
-fix that the design carries, and the run that covers it. "CI run 1" is the CI run of commit
-99014db in a fresh clone with the core drawn and extracted. "The stress reruns" are
-``make stress`` runs at one corner each on the final discharge block (coupling capacitors,
-power-up capacitors and plate drivers as committed), named with their corner. Everything else
+netlists and waveforms (R9 to R16). C1 and C2 are the cases that we worked through when the
+soft start gained its ramp floor and the rest count was halved, after the review. Each finding below has its failing case, its severity, the
+fix that the design carries, and the run that covers it. "CI run 4" is the CI run of commit
+bf5ad6f in a fresh clone with the core drawn and extracted, the first with the soft start's
+ramp floor and the 8-clock rest count. "CI run 1" is the CI run of commit 99014db, before the
+discharge block's power-up capacitors, the ramp floor and the shorter count. Everything else
 is the hand estimate of the review.
 
 .. list-table::
@@ -23,10 +24,12 @@ is the hand estimate of the review.
      - Start-up from zero at slow under 100 uA. The first crossings step a lagging stage by about
        one VDD, so the cross-coupled devices see 1.6 to 1.9 VDD.
      - high
-     - ``softstart`` ramps the drivers' supply VDRV from zero over about 1 us after every release
-       of run0 (Miller-integrator header), so each crossing moves its nodes by a small step.
+     - ``softstart`` lifts the drivers' supply VDRV at once to about one NMOS threshold after
+       every release of run0 and ramps it from there to VDD in about 0.5 us (Miller-integrator
+       header), so each crossing moves its nodes by a small step.
      - ``stress`` bench, windows ``first_us`` and ``startup`` with the pump's own devices apart
-       (``ratio_pump_first_us``), and the lowest flying-node voltage. CI run 1 at tt: 1.059 VDD.
+       (``ratio_pump_first_us``), and the lowest flying-node voltage. CI run 4: 1.042 / 1.072 /
+       1.027 VDD at tt / slow / fast.
        The fast and hot start-up at 1.08 V is in ``doc/crossings.rst``.
    * - R2
      - A parked slice latches one node on its output rail. Restarting it kicks that node one VDD
@@ -36,7 +39,7 @@ is the hand estimate of the review.
        slice 0 leaves that state. The hold is a flip-flop loaded as P1 rises. Every EN release
        goes through the discharge and the soft start.
      - ``stress`` bench: RNG low and high at 100 uA and 20 uA in both CLK halves
-       (``ratio_pump_range``, 1.042 VDD at tt in CI run 1); ``restart_lo``; the phase generator
+       (``ratio_pump_range``, 1.042 VDD at tt in CI run 4); ``restart_lo``; the phase generator
        bench (R12). The one-slice cell bench from both parked states is not built.
    * - R3
      - EN falls at no load in the high range. V2 steps down by 0.48 VDD and OUT by 0.30 VDD, so
@@ -45,15 +48,15 @@ is the hand estimate of the review.
      - A 22 pF V2 reservoir (cap_cmim) makes both rails step by the same fraction, and the
        discharge block now returns both rails to rest.
      - ``restart_p1`` and ``restart_p2`` (EN low inside P1 and inside P2 at no load) print
-       ``out_v2_max_v``, the largest OUT - V2 from the park to the release. CI run 1 at tt:
-       1.248 V (1.04 VDD), the running value before the park, with no step above it.
+       ``out_v2_max_v``, the largest OUT - V2 from the park to the release. CI run 4 at tt:
+       1.240 V (1.03 VDD), the running value before the park, with no step above it.
    * - R4
      - Flying-node parasitics of 3% of C and switches near 100 ohm give about 51% efficiency.
      - high
      - At most 1% of C on a flying node and switches sized for efficiency at typical. The drawn
        core gives 53 to 63 fF of wiring on each flying node and about 100 fF on each bottom plate.
      - ``hi`` bench on the extracted core, with the supply current by block and the reverse
-       charge per edge. CI run 1 at tt: 65.1%, 0.528 mW, drivers 314 uA. The zero-load run and
+       charge per edge. CI run 4 at tt: 65.3%, 0.527 mW, drivers 314 uA. The zero-load run and
        the switch-width sweep are not run.
    * - R5
      - The bleed-down to rest takes 0.3 to 0.65 ms, far too long for a CI bench at 0.1 ns steps.
@@ -62,7 +65,7 @@ is the hand estimate of the review.
        run0 is low. The bleeders alone, for the case where the block is off, are left to the off
        bench.
      - ``out_v2_rest_v`` and ``v2_vdd_rest_v`` at each release (0.47 V and 0.44 V at tt after
-       the power-down of the ``stress`` bench, CI run 1). The off bench is not built yet.
+       the power-down of the ``stress`` bench, CI run 4). The off bench is not built yet.
    * - R6
      - The CPU budget was half the real cost.
      - medium
@@ -73,7 +76,7 @@ is the hand estimate of the review.
      - Steady-state stress is already about 1.05 VDD, leaving 5% for edge overshoot.
      - medium
      - The budget states 1.05 VDD in steady state.
-     - ``stress`` bench, ``ratio_pump_steady``: 1.042 VDD at tt in CI run 1. The logic's
+     - ``stress`` bench, ``ratio_pump_steady``: 1.042 VDD at tt in CI run 4. The logic's
        figure in the same window is 1.187, from the control's flip-flops and the phase
        generator's stack nodes.
    * - R8
@@ -87,14 +90,15 @@ is the hand estimate of the review.
        much on one capacitor, and the latch flip part-way up the ramp moves that charge at once.
      - high
      - The discharge block and the 8-clock rest count (R10).
-     - ``restart_p1``, ``restart_p2``: pump devices at 1.074 VDD at tt in CI run 1.
+     - ``restart_p1``, ``restart_p2``: pump devices at 1.074 VDD at tt, at most 1.084 at any
+       corner, in CI run 4.
    * - S2
      - Enabling in the low range sends slice 1 straight to its hold, with C1 still on the wrong
        rail. Leaving the hold then puts nearly 2 VDD across the tripler.
      - high
      - Slice 1 keeps switching until the soft start reports DONE, whatever RUN1 says.
      - ``restart_bleed`` (EN raised in the low range while the rails return, then RNG high):
-       pump devices at 1.074 VDD at tt (CI run 1).
+       pump devices at 1.074 VDD at tt (CI run 4).
    * - R9
      - The drivers' input stages sat on VDRV, so once the soft start pulled VDRV to zero every
        bottom plate floated between -0.25 V and 0.7 V, and a driver PMOS forward-biased its
@@ -103,7 +107,7 @@ is the hand estimate of the review.
      - The input stage of every driver is on VDD, so the output NMOS holds its plate at VSS
        while VDRV is zero.
      - Every stress deck prints ``plate_parked_v``, the highest plate from 20 ns after each EN
-       fall until EN rises: at most 0.028 V in CI run 1 at every corner run.
+       fall until EN rises: at most 0.028 V in CI run 4 at every corner run.
    * - R10
      - A restart with the rails up: under 100 uA the ramp lets the load pull OUT 0.5 V under V2
        (0.89 V forward bias into the OUT n-well), and at no load a parked latch flips part-way up
@@ -114,9 +118,12 @@ is the hand estimate of the review.
        control holds run0 low for 8 clocks after EN rises. The soft start lifts VDRV at once
        to about one NMOS threshold before its ramp.
      - The restart decks at every corner, with rows of the project's own on the pump's devices
-       (at most 1.1 VDD) and on the forward bias (at most 0.5 V). The no-load restarts meet
-       both. Under load the forward bias is not met (0.88 V at tt in CI run 1): while the
-       swing is below the switches' threshold the bypasses and junctions carry the load. See
+       (at most 1.1 VDD) and on the forward bias (at most 0.5 V). The no-load restarts and the
+       low-range restart meet both (CI run 4: pump at most 1.084 VDD, forward bias 0.32 to
+       0.47 V). After a 200 ns pulse under 100 uA the forward bias is not met (0.56 / 0.95 /
+       0.57 V at tt / slow / fast in CI run 4, 0.88 V at tt in CI run 1): while the pump
+       rests the load draws on OUT alone, the parked flying nodes forward-bias the OUT n-well,
+       and the first edges push their charge into OUT through the junctions. See
        ``doc/failures.rst`` and ``signoff/pending``.
    * - R11
      - The falling plate led the rising one by about 150 ps, and about 0.8 pC per edge flowed
@@ -125,8 +132,8 @@ is the hand estimate of the review.
      - The non-overlap latch is replaced by two matched paths pulled into step by weak
        cross-coupled pairs, so the plates cross at mid-swing (the rising plate leads by 8 to
        31 ps).
-     - ``hi`` bench, ``qrev_fc_per_edge`` and ``eff_pct``. CI run 1 on the extracted core: 221
-       fC per edge and 65.1% at tt, against 814 fC and 63.4% before. The 70% stretch is met on
+     - ``hi`` bench, ``qrev_fc_per_edge`` and ``eff_pct``. CI run 4 on the extracted core: 221
+       fC per edge and 65.3% at tt, against 814 fC and 63.4% before. The 70% stretch is met on
        the schematic core without wire estimates (73.9%) and missed on the extracted core.
    * - R12
      - run0 and run1 change about 0.2 ns after CLK, inside the phase transition, and the phase
@@ -135,7 +142,7 @@ is the hand estimate of the review.
      - The bench finds each enable latch's decision point by bisection to 1 ps at every corner
        and checks the pulses 1 ps before, at and after it, in CI.
      - ``phasegen`` bench, rows ``phase_shortest``, ``phase_overlap`` and ``phase_misses`` on
-       every decision except RUN0 rising. CI run 1: 9.987 to 9.999 ns, 15 to 30 ps and no miss.
+       every decision except RUN0 rising. CI run 4: 9.986 to 9.999 ns, 15 to 30 ps and no miss.
        The RUN0-rising decision (138 ps at tt, 209 ps at slow, 115 ps at fast, where the
        control's release lands) can shorten the first pulse to 9.24 ns or let slice 1 skip its
        first P2 (CI run 4). That is shown harmless: both outcomes leave a slice with both plates
@@ -147,14 +154,16 @@ is the hand estimate of the review.
      - medium
      - Stress events as separate decks side by side, and both configurations in parallel.
      - CI wall time and each configuration's wall time, printed by ``.ci/run`` and recorded in
-       the README. Not met: CI run 1 took longer than 30 minutes.
+       the README. Not met: CI run 4 took 45 minutes (ledrail 2692 s, core 384 s).
    * - R14
      - A pump parked under load forward-biases its p+ into the OUT n-well once OUT falls under V2.
      - medium
      - None in the circuit beyond the return to rest. The layout rings each OUT n-well with
        substrate tie columns and keeps every N+ area within 4.9 um of a tie.
-     - ``park_load`` holds EN low for 2 us under 100 uA and prints ``forward_park_v`` apart:
-       0.84 V at tt. The junction current is not measured yet.
+     - ``park_load`` holds EN low for 2 us under 100 uA and prints ``forward_park_v`` apart
+       (0.84 / 0.93 / 0.65 V at tt / slow / fast, CI run 4) and the summed junction current of
+       the PMOS in the OUT and V2 n-wells over the parked stretch (OUT's 35.5 uA at peak and
+       18.0 uA on average at tt, ``make stress STRESS=park_load`` on commit cc9a921).
    * - R15
      - A restart at the phase that the parked latches agree with fails in the low range.
      - medium
@@ -164,5 +173,25 @@ is the hand estimate of the review.
      - Returning OUT before V2 lifts V2 to about 2.16 VDD.
      - medium
      - V2's discharge switch is twice OUT's, and both close together on run0.
-     - Every deck prints ``v2_vdd_max_v`` from each EN fall to the release: 1.185 V at tt in
-       CI run 1, the running value before the park, with no lift above it.
+     - Every deck prints ``v2_vdd_max_v`` from each EN fall to the release: 1.184 V at tt in
+       CI run 4, the running value before the park, with no lift above it.
+   * - C1
+     - The ramp floor lifts VDRV to about 0.57 V within 20 ns of a release, so the first
+       crossings after a start from zero step each lagging stage by that much at once, where
+       the ramp used to start from zero.
+     - medium
+     - None needed at the measured figures. The step is about half a VDD, against the
+       one-VDD steps of R1.
+     - ``stress`` bench, ``ratio_pump_first_us``: 1.042 / 1.072 / 1.027 VDD at tt / slow /
+       fast in CI run 4, with the rise at 0.86 / 1.26 / 0.65 us. The crossing corners are in
+       ``doc/crossings.rst``.
+   * - C2
+     - With 8 clocks of rest after EN rises instead of 16, a very short EN pulse leaves less
+       time for the return before the ramp. After a 200 ns pulse the rails sit about 0.56 V
+       from rest at the release, against 0.52 V before.
+     - medium
+     - None. The return does most of its work in the first 100 ns after the park, and the
+       remaining difference closes only slowly (subthreshold), so more count buys little.
+       The restart decks pulse EN for 200 ns only; a shorter pulse is not run.
+     - ``restart_p1``, ``restart_p2``, ``restart_bleed`` at every corner: pump devices at
+       most 1.084 VDD in CI run 4, ``out_v2_rest_v`` 0.44 to 0.62 V.

@@ -215,7 +215,10 @@ Attempts, each with the run that measured it:
    parked flying nodes forward-bias during the rest, 0.47 V for the low-range restart at slow
    (0.70 V before), and 0.97 V for the restart after 2 us parked at tt. The rise at slow fell
    from 2.58 us to 1.42 us, and the pump's devices stayed within 1.084 VDD in every one of
-   these runs. The design keeps both changes.
+   these runs. The design keeps both changes. CI run 4 (commit bf5ad6f) gave at tt / slow /
+   fast: start-up 0.46 / 0.60 / 0.59 V, the pulse under load 0.56 / 0.95 / 0.57 V (from P1)
+   and 0.56 / 0.95 / 0.55 V (from P2), the low-range restart 0.46 / 0.47 / 0.41 V, met, and the
+   restart after the park 0.97 / 0.98 / 0.79 V, with the rise at 0.86 / 1.26 / 0.65 us.
 
 Not tried: a switched n-well or a bypass gate above both rails, which the review found outside
 this plan, and NMOS discharge switches, which would remove the discharge block's p+ from the

@@ -391,15 +391,21 @@ def junction_vectors(device):
     return [f"i(@n.{device.name}.n{model}[{part}])" for part in ("ijs", "ijd")]
 
 
-def junction_current(wave, devices, wells, start=None, stop=None):
-    """Peak and mean of the summed junction current of the PMOS whose n-well is on one of wells.
-
-    The instance reports a forward-biased junction as positive current, whichever terminal it is.
-    """
+def in_wells(devices, wells):
+    """The PMOS whose n-well is on one of the nets in wells."""
     wells = set(wells)
     chosen = [device for device in devices if device.kind == "pmos" and device.bulk in wells]
     if not chosen:
         raise LedrailError(f"no sg13_lv_pmos with its n-well on {', '.join(sorted(wells))}")
+    return chosen
+
+
+def junction_current(wave, devices, wells, start=None, stop=None):
+    """Peak and mean of the summed junction current of the PMOS in the given n-wells.
+
+    The instance reports forward junction current as positive.
+    """
+    chosen = in_wells(devices, wells)
     names = [name for device in chosen for name in junction_vectors(device)]
     missing = [name for name in names if not wave.has(name)]
     if missing:

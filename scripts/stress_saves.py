@@ -7,7 +7,7 @@ import tempfile
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
 from ledrail import LedrailError  # noqa: E402
-from ledrail.stress import junction_vectors, load_devices  # noqa: E402
+from ledrail.stress import in_wells, junction_vectors, load_devices  # noqa: E402
 
 
 def subcircuits(path):
@@ -65,10 +65,10 @@ def main():
         os.unlink(whole.name)
 
     if options.junctions:
-        wells = set(options.junctions.lower().split(","))
-        chosen = [device for device in devices if device.kind == "pmos" and device.bulk in wells]
-        if not chosen:
-            sys.exit(f"stress_saves.py: no sg13_lv_pmos with its n-well on {options.junctions}")
+        try:
+            chosen = in_wells(devices, options.junctions.lower().split(","))
+        except LedrailError as error:
+            sys.exit(f"stress_saves.py: {error}")
         saved = [name[2:-1] for device in chosen for name in junction_vectors(device)]
         what = f"the junction currents of its {len(chosen)} PMOS on {options.junctions}"
     else:

@@ -58,16 +58,16 @@ supply current by block.
 
 ## Results
 
-Most figures come from CI run 1: `.ci/run` in a fresh clone at commit 99014db on 2026-12-25,
+The figures come from CI run 4: `.ci/run` in a fresh clone at commit bf5ad6f on 2026-12-25,
 with the core drawn, extracted by signoff and simulated in place of its schematic in every
-whole-pump bench. Its wall times were 551 s for `signoff/core.toml`, 3511 s for
-`signoff/ledrail.toml` and 3522 s in all, on 8 cores shared with a crossing sweep. After that
-run the discharge block's gate latches were changed (power-up capacitors and wider plate
-drivers, `doc/failures.rst`). The pump rows were rerun on the final commit with `make stress`
-at the corner each one had missed, and those figures are marked "rerun". Corners are tt
-(1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res wcs, cap bcs) and fast (ff, 1.32 V, 125 C, res bcs,
-cap wcs). A row marked at 1.08 V runs each corner at VDD 1.08 V. Every figure is on the
-transistors with the extracted core and the other blocks as schematics.
+whole-pump bench. Its wall times were 384 s for `signoff/core.toml`, 2692 s for
+`signoff/ledrail.toml` and 2702 s in all, on 8 cores, with one other simulation running beside
+it for its first 11 minutes. That run ended `SIGNOFF FAIL` for one reason only: the low-range
+restart's forward bias was met at every corner while its row was still on the pending list. The
+row was then taken off the list. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res wcs,
+cap bcs) and fast (ff, 1.32 V, 125 C, res bcs, cap wcs). A row marked at 1.08 V runs each corner
+at VDD 1.08 V. Every figure is on the transistors with the extracted core and the other blocks as
+schematics.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -75,14 +75,14 @@ transistors with the extracted core and the other blocks as schematics.
 | vout_hi, output at 100 uA, high range, 1.08 V | at least 2.8 V | 3.071 V | 3.057 V | 3.080 V | met |
 | vout_hi of `signoff/core.toml`, the same row in the drawn core's configuration | at least 2.8 V | 3.071 V | 3.057 V | 3.080 V | open, tool row in `signoff/pending` |
 | vout_lo, output at 20 uA, low range, 1.08 V | at least 2.8 V | 3.155 V | 3.150 V | 3.158 V | met |
-| stress, worst \|Vgs\|, \|Vgd\|, \|Vds\| over VDD, all devices | at most 1.1 | 1.331 | 1.421 | 1.235 (rerun) | pending |
+| stress, worst \|Vgs\|, \|Vgd\|, \|Vds\| over VDD, all devices | at most 1.1 | 1.331 | 1.421 | 1.235 | pending |
 | ripple_hi, 100 uA | at most 40 mV | 7.0 mV | 6.4 mV | 7.9 mV | met |
-| ripple_lo, 20 uA | at most 40 mV | 2.1 mV | 1.7 mV | 2.6 mV | met |
-| ripple_mismatch, 8 fixed-seed samples | at most 40 mV | 6.8 to 7.4 mV | | | met |
-| rise, zero to 90% under 100 uA | at most 3 us | 1.64 us | 2.58 us | 0.98 us | met |
-| efficiency at 100 uA | at least 60% | 65.1% | | | met |
-| power, supply at 100 uA | at most 1.0 mW | 0.528 mW | | | met |
-| efficiency_stretch | at least 70% | 65.1% | | | stretch, missed |
+| ripple_lo, 20 uA | at most 40 mV | 2.7 mV | 1.7 mV | 2.6 mV | met |
+| ripple_mismatch, 8 fixed-seed samples | at most 40 mV | 6.7 to 7.2 mV | | | met |
+| rise, zero to 90% under 100 uA | at most 3 us | 0.86 us | 1.26 us | 0.65 us | met |
+| efficiency at 100 uA | at least 60% | 65.3% | | | met |
+| power, supply at 100 uA | at most 1.0 mW | 0.527 mW | | | met |
+| efficiency_stretch | at least 70% | 65.3% | | | stretch, missed |
 | ripple_stretch | at most 20 mV | 7.0 mV | | | stretch, met |
 | model, against the transistors | at most 3% | | | | pending, not built |
 | ctrl_bench, ctrl_reset | 0 | | | | pending, not built |
@@ -95,29 +95,34 @@ Rows of the project's own:
 | phase_shortest, shortest phase pulse around every decision point but RUN0 rising | at least 9.5 ns | 9.997 ns | 9.999 ns | 9.986 ns | met |
 | phase_overlap | at most 50 ps | 18.3 ps | 29.6 ps | 15.4 ps | met |
 | phase_misses | 0 | 0 | 0 | 0 | met |
-| pump_* (pump devices over VDD), start-up deck | at most 1.1 | 1.073 | 1.098 | 1.084 (rerun) | met |
-| pump_* , restart decks | at most 1.1 | 1.074 to 1.075 | 1.076 to 1.077 (rerun) | 1.074 to 1.084 | met |
-| forward_* , no-load restarts and EN raised during the return | at most 0.5 V | 0.35 to 0.46 V | 0.41 to 0.47 V | 0.45 to 0.47 V | met |
-| forward_* , start-up and restarts under load, low range at slow | at most 0.5 V | 0.46 to 0.96 V | 0.61 to 0.98 V | 0.47 to 0.75 V | pending |
+| pump_stress (pump devices over VDD), start-up, range and power-down deck | at most 1.1 | 1.074 | 1.076 | 1.084 | met |
+| pump_* , restart and park decks | at most 1.1 | 1.074 to 1.075 | 1.077 | 1.074 to 1.084 | met |
+| forward_* , no-load restarts, EN raised during the return, low-range restart | at most 0.5 V | 0.32 to 0.46 V | 0.38 to 0.47 V | 0.37 to 0.41 V | met |
+| forward_stress, start-up from zero under 100 uA | at most 0.5 V | 0.46 V | 0.60 V | 0.59 V | pending |
+| forward_restart_load_p1, p2, 200 ns EN pulse under 100 uA | at most 0.5 V | 0.56 V | 0.95 V | 0.55 to 0.57 V | pending |
+| forward_park_load, the restart after 2 us parked under 100 uA | at most 0.5 V | 0.97 V | 0.98 V | 0.79 V | pending |
 | layout rules (LU.b, wide-metal spacing) on the drawn core | 0 violations | 0 | | | met |
 
-The restart pump rows missed at slow in CI run 1 (1.107 to 1.113), set by the discharge block's
-plate drivers. The reruns at slow on the final commit (`make stress STRESS=restart_p1`,
-`restart_load_p1`, `restart_lo` and `restart_bleed`, `CORNER=slow`) gave 1.076 to 1.077.
+While EN is held low for 2 us under 100 uA (deck `park_load`), the largest forward bias is
+0.84 / 0.93 / 0.65 V at tt / slow / fast in CI run 4. The p+ junctions in the OUT n-well then
+carry part of the load: at tt their summed current peaks at 35.5 uA and averages 18.0 uA over
+the parked stretch, and those in the V2 n-wells stay under 0.6 uA (`make stress
+STRESS=park_load CORNER=tt` on commit cc9a921, the first with this measurement). The rest of the
+load flows through the bypasses.
 
 The drawn core is 226.985 um by 134.585 um (0.0306 mm2), DRC clean in the kit's deck and
-matched by LVS (34 devices, 9 ports) in both CI runs. Its extraction adds 688 fF of wiring,
-53 to 63 fF on each flying node and 92 to 125 fF on each bottom plate.
+matched by LVS (34 devices, 9 ports). Its extraction adds 688 fF of wiring, 53 to 63 fF on each
+flying node and 92 to 125 fF on each bottom plate.
 
 ![Core layout](doc/core_layout.png)
 
-At tt and 100 uA the hi bench of CI run 1 splits the supply current as drivers and soft start
+At tt and 100 uA the hi bench of CI run 4 splits the supply current as drivers and soft start
 314 uA, doubler refill 101 uA and phase generator with control 25 uA, while the bleeder returns
 1 uA. The reverse charge through the cells' rails is 221 fC per edge, down from 807 fC before
-the plates were made to cross at mid-swing. The stress row is set by the control's flip-flops
-(sg13g2_dfrbpq_1) at an EN fall with CLK low. `signoff/pending`, `doc/design_review.rst` and
-`doc/failures.rst` give the causes of every open row. The crossing corners are in
-`doc/crossings.rst`.
+the plates were made to cross at mid-swing. The whole pump has 489 devices. The stress row is
+set by the control's flip-flops (sg13g2_dfrbpq_1) at an EN fall with CLK low. `signoff/pending`,
+`doc/design_review.rst` and `doc/failures.rst` give the causes of every open row. The crossing
+corners are in `doc/crossings.rst`.
 
 Only `SIGNOFF PASS` is a sign-off. While a row or part stands in `signoff/pending` the last line
 of the sign-off run is `SIGNOFF OPEN`, and no release is cut.
