@@ -195,3 +195,15 @@ is the hand estimate of the review.
        The restart decks pulse EN for 200 ns only; a shorter pulse is not run.
      - ``restart_p1``, ``restart_p2``, ``restart_bleed`` at every corner: pump devices at
        most 1.084 VDD in CI run 4, ``out_v2_rest_v`` 0.44 to 0.62 V.
+
+Mismatch
+--------
+
+The 8-sample mismatch run covers the ripple in the high range (``ripple_mismatch``). The
+restart decks run without mismatch samples, and none of their outcomes is decided by a race
+between the two nodes of a latch. A parked cell keeps the state of the phase in which EN fell:
+in CI run 4 at tt, ``restart_p1`` parked A and C of both slices on their output rails and
+``restart_p2`` parked B and D, so the two decks run both states of every cell at every corner.
+The discharge block's gate latches are thrown by complementary kicks through their coupling
+capacitors, each about two thirds of VDD, and come up open at power-up through their 5 fF capacitors to their
+own rails. How small a mismatch it would take to overturn that power-up state was not run.

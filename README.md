@@ -122,7 +122,9 @@ At tt and 100 uA the hi bench of CI run 4 splits the supply current as drivers a
 the plates were made to cross at mid-swing. The whole pump has 489 devices. The stress row is
 set by the control's flip-flops (sg13g2_dfrbpq_1) at an EN fall with CLK low. `signoff/pending`,
 `doc/design_review.rst` and `doc/failures.rst` give the causes of every open row. The crossing
-corners are in `doc/crossings.rst`.
+corners are in `doc/crossings.rst`, from `make crossings` on commit 5051605: every figure with a
+limit is met there, with the high-range output at least 3.039 V (slow and hot) and the rise at
+most 1.04 us.
 
 Only `SIGNOFF PASS` is a sign-off. While a row or part stands in `signoff/pending` the last line
 of the sign-off run is `SIGNOFF OPEN`, and no release is cut.
