@@ -192,9 +192,10 @@ with the load drawing from OUT alone.
 The cells' own p+ nodes are not the only ones. A parked flying node keeps its charge while
 OUT falls, so C and D forward-bias the OUT n-well during the rest itself under load. At start-up
 from zero the discharge block's switches put V2's p+ in the OUT n-well and VDD's p+ in the V2
-n-well, and both bypasses leave each rail a threshold under the one below it, so those
-junctions see about one threshold. The gate latch of OUT's switch is kicked above OUT when run0
-rises while OUT lies under V2.
+n-well. Until the cells deliver, the bypasses leave OUT about a threshold under V2 and V2 about
+a threshold under VDD, so those junctions see about one threshold (0.60 V at slow in CI run 4).
+The gate latch of OUT's switch is kicked above OUT when run0 rises while OUT lies under V2
+(0.59 V at fast in the same run).
 
 Attempts, each with the run that measured it:
 

@@ -108,7 +108,7 @@ While EN is held low for 2 us under 100 uA (deck `park_load`), the largest forwa
 carry part of the load: at tt their summed current peaks at 35.5 uA and averages 18.0 uA over
 the parked stretch, and those in the V2 n-wells stay under 0.6 uA (`make stress
 STRESS=park_load CORNER=tt` on commit cc9a921, the first with this measurement). The rest of the
-load flows through the bypasses.
+load reaches OUT through device channels, which the bench does not split by device.
 
 The drawn core is 226.985 um by 134.585 um (0.0306 mm2), DRC clean in the kit's deck and
 matched by LVS (34 devices, 9 ports). Its extraction adds 688 fF of wiring, 53 to 63 fF on each
