@@ -49,8 +49,8 @@ stress-nets: build/stress/nets.save build/stress/junctions.save
 build/stress/nets.save: benches/stress.sp benches/fixture.sp spice/core.sp spice/ledrail.sp $(CELLS) scripts/stress_saves.py
 	$(PYTHON) scripts/stress_saves.py $@ benches/stress.sp $(CELLS)
 # The parked-under-load deck saves the junction currents of the pumped n-wells as well
-build/stress/junctions.save: build/stress/nets.save
-	$(PYTHON) scripts/stress_saves.py --junctions out,xdut.outc,xdut.v2,xdut.v2d $@ benches/stress.sp $(CELLS)
+build/stress/junctions.save: build/stress/nets.save ledrail/post.py
+	$(PYTHON) scripts/stress_saves.py --junctions $@ benches/stress.sp $(CELLS)
 
 # SIMULATION
 sim: tools deps ctrl layout

@@ -7,6 +7,7 @@ import tempfile
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
 from ledrail import LedrailError  # noqa: E402
+from ledrail.post import PARK_WELLS  # noqa: E402
 from ledrail.stress import in_wells, junction_vectors, load_devices  # noqa: E402
 
 
@@ -24,8 +25,8 @@ def main():
     parser.add_argument("output")
     parser.add_argument("deck")
     parser.add_argument("cells", nargs="+", metavar="CELL_FILE")
-    parser.add_argument("--junctions", metavar="NET,NET", help="save the junction currents of the PMOS with "
-                        "their n-well on these nets instead of every device net")
+    parser.add_argument("--junctions", action="store_true", help="save the junction currents of the PMOS in the "
+                        "n-wells that the post step judges while parked, instead of every device net")
     options = parser.parse_args()
     output, deck, cells = options.output, options.deck, options.cells
 
@@ -65,12 +66,13 @@ def main():
         os.unlink(whole.name)
 
     if options.junctions:
+        wells = [net for nets in PARK_WELLS.values() for net in nets]
         try:
-            chosen = in_wells(devices, options.junctions.lower().split(","))
+            chosen = in_wells(devices, wells)
         except LedrailError as error:
             sys.exit(f"stress_saves.py: {error}")
         saved = [name[2:-1] for device in chosen for name in junction_vectors(device)]
-        what = f"the junction currents of its {len(chosen)} PMOS on {options.junctions}"
+        what = f"the junction currents of its {len(chosen)} PMOS on {','.join(wells)}"
     else:
         nets = sorted({net for device in devices
                        for net in (device.drain, device.gate, device.source, device.bulk) if net != "0"})
