@@ -336,21 +336,24 @@ def worst_of(time, values):
     return float(values[position]), float(time[position])
 
 
+def require_saved(wave, names, what):
+    """Fails with the first few of names that the waveform does not hold."""
+    missing = [name for name in names if not wave.has(name)]
+    if missing:
+        shown = ", ".join(missing[:5])
+        more = f" and {len(missing) - 5} more" if len(missing) > 5 else ""
+        raise LedrailError(f"{wave.path}: {what} not saved: {shown}{more}")
+
+
 def measure(wave, devices, vdd, start=None, stop=None):
     if not vdd > 0:
         raise LedrailError(f"vdd must be positive, got {vdd:g} V")
     if not devices:
         raise LedrailError("no sg13_lv devices to measure")
 
-    missing = sorted({
-        node for device in devices
-        for node in (device.drain, device.gate, device.source, device.bulk)
-        if node != "0" and not wave.has(node)
-    })
-    if missing:
-        shown = ", ".join(missing[:5])
-        more = f" and {len(missing) - 5} more" if len(missing) > 5 else ""
-        raise LedrailError(f"{wave.path}: device nets not saved: {shown}{more}")
+    require_saved(wave, sorted({node for device in devices
+                                for node in (device.drain, device.gate, device.source, device.bulk)
+                                if node != "0"}), "device nets")
 
     time = wave.time
     cache = {}
@@ -407,10 +410,7 @@ def junction_current(wave, devices, wells, start=None, stop=None):
     """
     chosen = in_wells(devices, wells)
     names = [name for device in chosen for name in junction_vectors(device)]
-    missing = [name for name in names if not wave.has(name)]
-    if missing:
-        more = f" and {len(missing) - 3} more" if len(missing) > 3 else ""
-        raise LedrailError(f"{wave.path}: junction currents not saved: {', '.join(missing[:3])}{more}")
+    require_saved(wave, names, "junction currents")
     total = sum(wave.vector(name) for name in names)
     peak = float(np.max(window(wave.time, total, start, stop)[1]))
     return peak, average(wave.time, total, start, stop), len(chosen)
