@@ -7,7 +7,7 @@ SIMDIR := build/sim
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps tools ctrl layout stress-nets sim stress crossings test signoff check clean
+.PHONY: all deps tools ctrl ctrl-bench flow model layout stress-nets sim stress crossings test signoff check clean
 
 all: ctrl
 
@@ -19,18 +19,36 @@ build/.deps: requirements.txt
 	@touch $@
 
 tools:
-	@for tool in ngspice yosys signoff; do \
+	@for tool in ngspice yosys openroad iverilog vvp signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
 
 # CONTROL LOGIC AS TRANSISTORS
+# The whole-pump benches simulate the routed netlist, with the flow's port, clock-tree and hold buffers
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/ledrail_ctrl/base
 ctrl: build/ctrl/ledrail_ctrl.sp
-build/ctrl/ledrail_ctrl.v: rtl/ledrail_ctrl.sv scripts/ctrl_synth.tcl | tools
+$(FLOW_RESULTS)/6_final.v: rtl/ledrail_ctrl.sv $(wildcard flow/ctrl/*) scripts/ctrl_flow.sh | tools
+	SIGNOFF_DIR= scripts/ctrl_flow.sh
+build/ctrl/ledrail_ctrl.v: $(FLOW_RESULTS)/6_final.v
 	@mkdir -p build/ctrl
-	yosys -q -l build/ctrl/synth.log -c scripts/ctrl_synth.tcl
+	cp $< $@
 build/ctrl/ledrail_ctrl.sp: build/ctrl/ledrail_ctrl.v scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $< $@
+
+# BEHAVIOURAL MODEL
+# Fits the model from block runs at one corner, holds it to the whole pump and prints its long records
+model: tools deps ctrl layout
+	@signoff sim benches/model.toml model_records --corner $(CORNER) --samples 0 --out build/model/$(CORNER); \
+	status=$$?; \
+	grep -v "Reference value" build/model/$(CORNER)/spec/model_records/$(CORNER)/command.log || exit 1; \
+	exit $$status
+
+# CONTROL LOGIC BENCH AND FLOW
+ctrl-bench: tools
+	bash scripts/ctrl_bench.sh
+flow: tools
+	SIGNOFF_DIR= scripts/ctrl_flow.sh
 
 # DRAWN CORE
 KLAYOUT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -t

@@ -1,4 +1,3 @@
-.include ../spice/core.sp
 .include ../spice/ledrail.sp
 .include fixture.sp
 

@@ -64,19 +64,10 @@ count_cells() {
 count_cells "$results/1_2_yosys.v" >"$timing/cells_yosys.txt"
 count_cells "$results/6_final.v" >"$timing/cells_final.txt"
 [ -s "$timing/cells_yosys.txt" ] && [ -s "$timing/cells_final.txt" ] || fail "no cells were read from the flow's netlists"
-plain=$root/build/ctrl/ledrail_ctrl.v
-if [ -f "$plain" ]; then
-  count_cells "$plain" >"$timing/cells_plain.txt"
-  echo "ctrl_flow: cells of the plain synthesis (build/ctrl/ledrail_ctrl.v), the flow's synthesis (1_2_yosys.v) and the routed netlist (6_final.v)"
-  join -a1 -a2 -e0 -o 0,1.2,2.2 "$timing/cells_plain.txt" "$timing/cells_yosys.txt" \
-    | join -a1 -a2 -e0 -o 0,1.2,1.3,2.2 - "$timing/cells_final.txt" \
-    | awk '{ printf "ctrl_flow:   %-22s %3d %3d %3d\n", $1, $2, $3, $4; p += $2; y += $3; f += $4 }
-           END { printf "ctrl_flow:   %-22s %3d %3d %3d\n", "total", p, y, f }'
-else
-  echo "ctrl_flow: build/ctrl/ledrail_ctrl.v is not built (make ctrl), so the cells are listed for the flow's netlists alone"
-  join -a1 -a2 -e0 -o 0,1.2,2.2 "$timing/cells_yosys.txt" "$timing/cells_final.txt" \
-    | awk '{ printf "ctrl_flow:   %-22s %3d %3d\n", $1, $2, $3 }'
-fi
+echo "ctrl_flow: cells of the flow's synthesis (1_2_yosys.v) and of the routed netlist (6_final.v)"
+join -a1 -a2 -e0 -o 0,1.2,2.2 "$timing/cells_yosys.txt" "$timing/cells_final.txt" \
+  | awk '{ printf "ctrl_flow:   %-22s %3d %3d\n", $1, $2, $3; y += $2; f += $3 }
+         END { printf "ctrl_flow:   %-22s %3d %3d\n", "total", y, f }'
 
 # TIMING AT EACH CORNER
 # One Liberty corner is loaded in each session. The SPEF is read again after the

@@ -294,8 +294,13 @@ def convert(verilog_path, cells_path, spice_path):
             else:
                 loads.setdefault(bit, where)
             nets.append(spice_net(bit, port_bits))
-        # A flip-flop is named after the net that it stores, so that a testbench can set its state
-        label = connected["Q"] if "Q" in connected else instance["name"]
+        # A flip-flop is named after the register that it holds (Yosys appends the cell type after
+        # a '$'), or else after the net that it stores, so that a testbench can set its state
+        # whatever buffers the flow puts on its output
+        label = instance["name"]
+        if "Q" in connected:
+            register = plain_name(label).split("$")[0]
+            label = register if "$" in label and register else connected["Q"]
         label = re.sub(r"[^A-Za-z0-9_]", "_", label).lower()
         if label in labels:
             raise NetlistError(f"two instances would both be named X{label}")

@@ -114,8 +114,38 @@ def ngspice_case(folder):
     subprocess.run(["ngspice", "-b", deck], cwd=folder, check=True, stdout=subprocess.DEVNULL)
 
 
+# MODEL BLOCK RUNS
+# Flat supplies and rails, so each reading is known: the logic draws 15 uA through its 1 ohm
+# wire, the drivers 200 uA through 0.2 ohm and the doubler's switches 100 uA through 0.5 ohm.
+
+def block_columns(v2):
+    time = np.arange(161) * 5e-9
+    flat = np.ones(time.size)
+    return {
+        "time": time,
+        "v(v2)": v2,
+        "v(vdd)": 1.2 * flat,
+        "v(vddl)": (1.2 - 15e-6 * 1.0) * flat,
+        "v(vddd)": (1.2 - 200e-6 * 0.2) * flat,
+        "v(vddc)": (1.2 - 100e-6 * 0.5) * flat,
+    }
+
+
+def model_cases(folder):
+    columns = block_columns(np.full(161, 2.1))
+    save(folder, "doubler_block.raw", binary_plot(f"{TITLE} (doubler block)", columns))
+
+    # V2 still climbing 10 mV across the window
+    climbing = block_columns(2.1 + 0.01 * np.arange(161) / 160)
+    save(folder, "doubler_unsettled.raw", binary_plot(f"{TITLE} (doubler not settled)", climbing))
+
+    columns.pop("v(vddc)")
+    save(folder, "doubler_no_switches.raw", binary_plot(f"{TITLE} (doubler without its switch branch)", columns))
+
+
 def write_all(folder):
     raw_cases(folder)
+    model_cases(folder)
     stress_case(folder)
     ngspice_case(folder)
 
