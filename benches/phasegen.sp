@@ -39,9 +39,10 @@ option reltol=1e-4 method=gear
 * Kinds 1 to 6 bisect the arrival of RUN0 or RUN1 to 1 ps, then check the
 * sequence 1 ps before, at and after the first arrival that waits for the next
 * phase. Kinds 7 to 15 are single runs at fixed points. An offset is in ps
-* from the CLK source edge. RUN0 and RUN1 leave the control's flip-flops
-* 209 ps after CLK rises at tt, the arrival used for the single runs.
-set arrival = 209
+* from the CLK source edge. RUN0 and RUN1 leave the routed control, through
+* its clock tree and output buffers, 411 ps after CLK rises at tt, the arrival
+* used for the single runs.
+set arrival = 411
 set errors = 0
 set shortestlow = 1
 set glitches = 0
