@@ -47,12 +47,10 @@ def step_record(pump, slices):
     time, v2, out = model.load_step(pump, [(0, low), (STEP_UP, high), (STEP_DOWN, low)], STEP_STOP, slices)
     _, out_low = model.rails(pump, low, slices)
     _, out_high = model.rails(pump, high, slices)
-    up = (time >= STEP_UP) & (time < STEP_DOWN)
     return time, out, {
         "out_20ua_v": out_low,
         "out_100ua_v": out_high,
         "droop_mv": 1e3 * (out_low - out_high),
-        "undershoot_mv": 1e3 * (out_high - float(np.min(out[up]))),
         "up_settle_ns": model.settling_ns(time, out, STEP_UP, STEP_DOWN, out_high, STEP_BAND),
         "down_settle_ns": model.settling_ns(time, out, STEP_DOWN, STEP_STOP, out_low, STEP_BAND),
     }
