@@ -176,6 +176,31 @@ measurably (1 pA at 1 V, against the bleeder's 1 uA). A ``signoff sim`` of the d
 ran through (pump 1.075 x VDD, forward bias 0.46 V), and CI run 3 (commit 03cf423) ran it at all
 three corners. The other decks keep the default.
 
+The model's core run that stopped on its time step
+--------------------------------------------------
+
+The first ``make model CORNER=fast`` (commit 0945dab, before the shunt) stopped the
+core's block run at 50 uA after 3 ns with "timestep too small", trouble with node clk, the clock
+input behind its 100 ohm pin resistor. The same run at tt and slow went through.
+
+Cause. Not found, as with the low-range restart above, which stopped at the same node.
+
+Fix. The model's block decks set ``rshunt=1e12`` as the low-range restart deck does. The rerun at
+fast went through, and the model met its row at every corner (0.19 to 0.20%, ``make model`` on
+commit c420f9c).
+
+A control floorplan too small for the stock power grid
+-------------------------------------------------------
+
+The first runs of the stock OpenROAD flow on the control logic, with a core of 32.6 um and then
+52.9 um on a side, stopped in the power grid with PDN-0185.
+
+Cause. The platform's grid puts TopMetal straps at a pitch of 75.6 um, which need a core at
+least 54 um wide and high, and its rings need 17.5 um around the core.
+
+Fix. The die is 95 um by 95 um with a 60 um core (``flow/ctrl/config.mk``). The cells fill about
+15% of it. A smaller block would need a grid of its own.
+
 Forward bias while the pump takes up a load
 -------------------------------------------
 

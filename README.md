@@ -148,7 +148,12 @@ Both work on a fresh clone. The Makefile installs the Python packages that it ne
 | `make layout` | draws the core with the kit's PCells and writes `build/layout/core.gds` |
 | `make crossings` | runs the phase generator, hi and startup benches at the crossing corners and writes `doc/crossings.rst` |
 | `make stress-nets` | writes the list of every device net that the stress decks save, from the extracted core (`build/stress/nets.save`), and the junction currents of the PMOS in the OUT and V2 n-wells that the parked-under-load deck saves (`build/stress/junctions.save`) |
-| `make ctrl` | synthesises `rtl/ledrail_ctrl.sv` to sg13g2 standard cells and writes `build/ctrl/ledrail_ctrl.sp` |
+| `make ctrl` | runs `rtl/ledrail_ctrl.sv` through the kit's stock OpenROAD flow (`flow/ctrl/`) and writes the routed netlist's transistors to `build/ctrl/ledrail_ctrl.sp`, which every whole-pump bench simulates |
+| `make flow` | runs the stock flow alone and prints the routed block's worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, and its route violations |
+| `make ctrl-bench` | runs the control's self-checking Icarus testbench and reset test (`tb/`) |
+| `make model CORNER=fast` | fits the behavioural model from block runs at one corner, holds it to the whole pump at 100 uA and prints its parameters and long records: load steps in both ranges, the ripple spectrum at 100 uA and the bleed-down after EN falls |
+| `make off` | runs the bleed-down to rest after EN falls, with the clock stopped, at tt, slow and fast, and prints the time for OUT and V2 to come within 10 mV of VDD and the stress during it |
+| `make load` | runs the whole pump against load at every corner (0 to 150 uA high range, 0 to 40 uA low range) and writes `doc/load.rst` |
 | `make test` | runs the Python tests |
 | `make signoff` | runs `signoff run` whole on `signoff/core.toml` and `signoff/ledrail.toml` |
 | `make check` | everything CI does: the tests and both sign-off runs |
@@ -160,7 +165,10 @@ Both work on a fresh clone. The Makefile installs the Python packages that it ne
 | ngspice 45 | every bench, with `num_threads=1` |
 | IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, cap_cmim, rhigh, the PCells and the sg13g2 standard cells |
 | KLayout 0.30 and its Python module | the core's layout script, its picture and the project's rule check |
-| Yosys (with read_slang) | synthesis of the control logic |
+| Yosys (with read_slang) | synthesis of the control logic, inside the flow |
+| OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` | place and route of the control logic at the slow and fast corners |
+| Icarus Verilog 13 | the control's testbench and reset test |
+| matplotlib | the datasheet's plots (`scripts/datasheet_plots.py`), from `requirements-doc.txt`; CI does not draw them |
 | Python 3.11 with numpy, pytest and klayout | the measurement package `ledrail/` and its tests |
 | signoff | the project's sign-off command: DRC, LVS and extraction of the core, and every bench at every corner held to the specification. Only a last line of `SIGNOFF PASS` is signed off |
 
@@ -170,9 +178,11 @@ Both work on a fresh clone. The Makefile installs the Python packages that it ne
 |---|---|
 | `spice/` | one hand-written subcircuit a block: phasegen, softstart, driver, doubler, tripler, core, bleeder, discharge and the top ledrail |
 | `rtl/` | the control logic |
+| `tb/` | the control's self-checking testbench and reset test |
+| `flow/` | the control's configuration and constraints for the stock OpenROAD flow |
 | `benches/` | the ngspice testbenches: hi, lo, startup, stress, the restart and park decks, the phase generator bench, and the crossing corners |
-| `ledrail/` | ripple, power, stress, event and layout-rule measurements, the raw-file reader and the benches' post step |
-| `scripts/` | layout script and picture, control netlist writer, stress net list, crossing sweep, corner look-up |
+| `ledrail/` | the behavioural model and its block runs, ripple, power, stress, event and layout-rule measurements, the raw-file reader and the benches' post step |
+| `scripts/` | layout script and picture, control flow and netlist writer, control bench, stress net list and stress map, crossing and load sweeps, datasheet plots, corner look-up |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design failures, crossing corners and the layout picture |
+| `doc/` | datasheet with its plots, design review, design failures, crossing corners, output against load and the layout picture |
 | `tests/` | Python tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
