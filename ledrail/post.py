@@ -30,6 +30,11 @@ PARK_MIN = 1e-6
 # Plates are judged from this long after each EN fall
 PLATE_SETTLE = 20e-9
 
+# Rails at rest within this of VDD after EN falls (V), and the stretch before the fall whose
+# two halves show that OUT had settled at its no-load level (s)
+REST_BAND = 10e-3
+OFF_SETTLED = 100e-9
+
 LOGIC_PREFIXES = ("xdut.xctrl.", "xdut.xpg.")
 
 # Pumped n-wells whose p+ junctions carry the load while the pump is parked under it
@@ -213,10 +218,72 @@ def stress_run(folder, figures, bench):
         figures[f"shortest_{phase}_ns"] = 1e9 * shortest
 
 
+def settle_time(time, deviation, band, start):
+    """Time from start after which |deviation| stays within band to the end of the data, or None if it ends outside."""
+    time, deviation = power.window(time, deviation, start, None)
+    outside = np.abs(deviation) > band
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    edge = np.copysign(band, deviation[last])
+    fraction = (edge - deviation[last]) / (deviation[last + 1] - deviation[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def bleed_down(wave, devices, vdd):
+    """Figures from the one EN fall to the end of the run, and the rails that never came to rest."""
+    time = wave.time
+    end = float(time[-1])
+    falls = pulses.crossings(time, wave.vector("en"), 0.5 * vdd, False)
+    if falls.size != 1:
+        raise LedrailError(f"EN crosses VDD/2 downwards {falls.size} times, the deck lowers it once")
+    fall = float(falls[0])
+    figures, misses = {}, []
+
+    # Level before the fall
+    vout = wave.vector("out")
+    middle = fall - OFF_SETTLED / 2
+    figures["vout_v"] = power.average(time, vout, fall - OFF_SETTLED, fall)
+    figures["vout_drift_mv"] = 1e3 * (power.average(time, vout, middle, fall)
+                                      - power.average(time, vout, fall - OFF_SETTLED, middle))
+
+    # Return to rest
+    supply = wave.vector("vdd")
+    for name, node in (("out", "out"), ("v2", "xdut.v2")):
+        deviation = wave.vector(node) - supply
+        settled = settle_time(time, deviation, REST_BAND, fall)
+        if settled is None:
+            figures[f"{name}_rest_miss_mv"] = 1e3 * float(deviation[-1])
+            misses.append(f"{name.upper()} is not within {1e3 * REST_BAND:g} mV of VDD by the end of the run "
+                          f"({1e6 * (end - fall):.1f} us after EN falls), {1e3 * float(deviation[-1]):.1f} mV off")
+        else:
+            figures[f"{name}_rest_us"] = 1e6 * settled
+
+    # Stress over the bleed-down
+    pump = [device for device in devices if not device.name.startswith(LOGIC_PREFIXES)]
+    whole = stress.measure(wave, devices, vdd, fall, end)
+    for line in stress.table(whole, 40):
+        print(line)
+    figures["ratio"] = whole.ratio
+    figures["ratio_pump"] = stress.measure(wave, pump, vdd, fall, end).ratio
+    figures["forward_v"] = whole.forward_v
+    return figures, misses
+
+
+def off(folder, figures):
+    wave = rawfile.read(os.path.join(folder, "off.raw"))
+    devices = stress.load_devices(os.path.join(folder, "run.sp"))
+    found, misses = bleed_down(wave, devices, applied_vdd())
+    figures.update(found)
+    return misses
+
+
 STRESS_BENCHES = ("stress", "restart_p1", "restart_p2", "restart_load_p1", "restart_load_p2",
                   "restart_lo", "restart_bleed", "park_load")
 
-BENCHES = {"hi": steady, "lo": steady, "startup": startup}
+BENCHES = {"hi": steady, "lo": steady, "startup": startup, "off": off}
 BENCHES.update({name: functools.partial(stress_run, bench=name) for name in STRESS_BENCHES})
 
 
@@ -228,7 +295,7 @@ def main(argv=None):
     figures = {}
     try:
         folder = run_folder()
-        BENCHES[argv[0]](folder, figures)
+        misses = BENCHES[argv[0]](folder, figures) or []
         figures["devices"] = device_count(os.path.join(folder, "run.sp"))
         figures["cpu_s"] = cpu_seconds(os.path.join(folder, "run.log"))
     except LedrailError as error:
@@ -236,7 +303,11 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+
+    # A rail short of rest fails the step once every figure is out
+    for miss in misses:
+        print(f"not reached: {miss}")
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":
