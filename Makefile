@@ -81,3 +81,23 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# BLEED-DOWN AFTER EN FALLS
+.PHONY: off load
+OFF_CORNERS := tt slow fast
+off: tools deps ctrl stress-nets
+	@mkdir -p build/off
+	@printf '%s\n' $(OFF_CORNERS) | xargs -P 2 -n 1 sh -c '\
+	  vdd=$$($(PYTHON) scripts/corner.py $$1) || exit 1; \
+	  signoff sim benches/off.toml off --corner $$1 --samples 0 --at vdd=$$vdd -j 1 --out build/off/$$1 \
+	    > build/off/$$1.log 2>&1' sh; \
+	status=$$?; \
+	for corner in $(OFF_CORNERS); do \
+	  echo "off at $$corner"; \
+	  grep -v '^xdut\|^device' build/off/$$corner/spec/off/*/post.log || { cat build/off/$$corner.log; status=1; }; \
+	done; \
+	exit $$status
+
+# OUTPUT AGAINST LOAD
+load: tools deps ctrl layout
+	$(PYTHON) scripts/load_sweep.py
