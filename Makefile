@@ -94,7 +94,7 @@ off: tools deps ctrl stress-nets
 	status=$$?; \
 	for corner in $(OFF_CORNERS); do \
 	  echo "off at $$corner"; \
-	  grep -v '^xdut\|^device' build/off/$$corner/spec/off/*/post.log || { cat build/off/$$corner.log; status=1; }; \
+	  grep -v '^xdut\|^device ' build/off/$$corner/spec/off/*/post.log || { cat build/off/$$corner.log; status=1; }; \
 	done; \
 	exit $$status
 

@@ -24,12 +24,13 @@ Vset iset 0 {iload}
 .control
 set num_threads=1
 * With this tmax and no node shunt the run stopped at tt on a timestep too small at the clock
-* input at 225 ns. A 1 Tohm shunt on every node lets it through, and in a shorter run with a
-* 0.5 ns tmax it moved no figure in its fourth digit.
+* input at 225 ns. A 1 Tohm shunt on every node lets it through. At slow, where the run without
+* it went through, the shunt moved the stress ratio from 1.421 to 1.419 and each rest time by
+* under 1%.
 option reltol=1e-4 method=gear rshunt=1e12
-* A 100 ns tmax keeps the bleeder-limited tail to some 20,000 steps, and over the first 1.1 us
-* after EN falls it gives the stress figures of a 0.5 ns tmax. OUT comes within 10 mV of VDD
-* about 1 ms after EN falls at slow, so the run goes on to 2 ms.
+* A 100 ns tmax keeps the bleeder-limited tail to some 20,000 steps, and at tt over the first
+* 1.1 us after EN falls it gives the stress figures of a 0.5 ns tmax. OUT comes within 10 mV
+* of VDD about 1 ms after EN falls at slow, so the run goes on to 2 ms.
 tran 0.1n 2m 0 100n
 write off.raw
 rusage time
