@@ -7,7 +7,7 @@ SIMDIR := build/sim
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps tools ctrl ctrl-bench flow model layout stress-nets sim stress crossings test signoff check clean
+.PHONY: all deps tools ctrl ctrl-bench flow model layout stress-nets sim stress off load crossings test signoff check clean
 
 all: ctrl
 
@@ -83,25 +83,7 @@ stress: tools deps ctrl stress-nets
 	cat $(SIMDIR)/$(STRESS)-$(CORNER)/spec/$(STRESS)/$(CORNER)_vdd_$$vdd/post.log || exit 1; \
 	exit $$status
 
-# CROSSING CORNERS
-crossings: tools deps ctrl stress-nets
-	$(PYTHON) scripts/crossings.py
-
-# TESTS AND SIGN-OFF
-test: deps
-	$(PYTHON) -m pytest -q
-
-signoff: tools deps ctrl layout stress-nets
-	signoff run signoff/core.toml
-	signoff run $(CONFIG)
-
-check: test signoff
-
-clean:
-	rm -rf build
-
 # BLEED-DOWN AFTER EN FALLS
-.PHONY: off load
 OFF_CORNERS := tt slow fast
 off: tools deps ctrl stress-nets
 	@mkdir -p build/off
@@ -119,3 +101,20 @@ off: tools deps ctrl stress-nets
 # OUTPUT AGAINST LOAD
 load: tools deps ctrl layout
 	$(PYTHON) scripts/load_sweep.py
+
+# CROSSING CORNERS
+crossings: tools deps ctrl stress-nets
+	$(PYTHON) scripts/crossings.py
+
+# TESTS AND SIGN-OFF
+test: deps
+	$(PYTHON) -m pytest -q
+
+signoff: tools deps ctrl layout stress-nets
+	signoff run signoff/core.toml
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf build
