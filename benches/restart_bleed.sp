@@ -23,7 +23,9 @@ Vset iset 0 0
 
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
+* Behind the routed control this run stopped at fast on a timestep too small at the clock input
+* at 1.82 us; a 1 Tohm shunt on every node lets it through and loads no node measurably
+option reltol=1e-4 method=gear rshunt=1e12
 tran 0.1n 3.4u 0 0.5n
 write stress.raw
 rusage time
