@@ -111,6 +111,26 @@ def read_values(path):
     return values
 
 
+def verdict_faults(done, summary_start, earlier):
+    """Why a finished signoff sim run failed, beyond rows that it missed.
+
+    Exit 1 also means a row missed, so a run counts as failed only by its own summary line.
+    """
+    faults = []
+    summaries = [line.split(": ", 1)[1] for line in done.stdout.splitlines()
+                 if re.match(summary_start, line) and ": " in line]
+    if done.returncode not in (0, 1):
+        faults.append(f"signoff sim exited with {done.returncode}")
+    if len(summaries) != 1:
+        faults.append(f"signoff sim printed {len(summaries)} summary lines for the run, not one")
+    elif not SUMMARY.fullmatch(summaries[0]) or "=none" in summaries[0]:
+        faults.append(summaries[0])
+    missed_rows = [line for line in done.stdout.splitlines() if re.match(r"row \S+, missed", line)]
+    if done.returncode == 1 and not missed_rows and not earlier and not faults:
+        faults.append("signoff sim exited with 1 and named no missed row")
+    return faults
+
+
 def simulate(bench, corner):
     words = command(bench, corner)
     name = f"{bench}-{corner['name']}"
@@ -137,19 +157,7 @@ def simulate(bench, corner):
             elif log == "run.log":
                 run["faults"].append(f"{path} is missing")
 
-    # Verdict of signoff sim
-    # Exit 1 also means a row missed, so a run counts as failed only by its own summary line.
-    summaries = [line.split(": ", 1)[1] for line in done.stdout.splitlines()
-                 if re.match(rf"{bench} {corner['name']}[ :]", line) and ": " in line]
-    if done.returncode not in (0, 1):
-        run["faults"].append(f"signoff sim exited with {done.returncode}")
-    if len(summaries) != 1:
-        run["faults"].append(f"signoff sim printed {len(summaries)} summary lines for the run, not one")
-    elif not SUMMARY.fullmatch(summaries[0]) or "=none" in summaries[0]:
-        run["faults"].append(summaries[0])
-    missed_rows = [line for line in done.stdout.splitlines() if re.match(r"row \S+, missed", line)]
-    if done.returncode == 1 and not missed_rows and not run["faults"]:
-        run["faults"].append("signoff sim exited with 1 and named no missed row")
+    run["faults"] += verdict_faults(done, rf"{bench} {corner['name']}[ :]", run["faults"])
 
     # Figures
     if not run["figures"]:

@@ -38,7 +38,7 @@ def output_against_load(points_path, model_pattern, png):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
     for axis, (name, (slices, top)) in zip(axes, RANGES.items()):
         for corner in CORNERS:
-            measured = sorted((point["load_ua"], point["vout_v"]) for point in points
+            measured = sorted((point["load"], point["vout_v"]) for point in points
                               if point["corner"] == corner and point["range"] == name)
             if not measured:
                 raise LedrailError(f"{points_path} has no {name} points at {corner}")
@@ -53,7 +53,7 @@ def output_against_load(points_path, model_pattern, png):
         axis.set_xlabel("load (uA)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("OUT (V)")
-    axes[1].legend(fontsize=7, loc="lower left")
+    axes[1].legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     figure.savefig(png)
     print(f"wrote {png}")

@@ -12,7 +12,7 @@ import tomllib
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
 import ledrail.post  # noqa: E402
-from crossings import SUMMARY, SweepError, list_table, read_values, tree_state  # noqa: E402
+from crossings import SweepError, list_table, read_values, tree_state, verdict_faults  # noqa: E402
 from ledrail import LedrailError, power, rawfile  # noqa: E402
 from ledrail.post import STEADY_WINDOW  # noqa: E402
 
@@ -116,18 +116,8 @@ def simulate(corner, bench, load):
             else:
                 point["faults"].append(f"{point['run']}/{log} is missing")
 
-    # Verdict of signoff sim
-    # Exit 1 also means that a row missed, and rows such as the efficiency miss at light load.
-    summaries = [line.split(": ", 1)[1] for line in done.stdout.splitlines()
-                 if re.match(rf"{BENCHES[bench][1]} {corner['name']} ", line) and ": " in line]
-    if done.returncode not in (0, 1):
-        point["faults"].append(f"signoff sim exited with {done.returncode}")
-    if len(summaries) != 1:
-        point["faults"].append(f"signoff sim printed {len(summaries)} summary lines for the run, not one")
-    elif not SUMMARY.fullmatch(summaries[0]) or "=none" in summaries[0]:
-        point["faults"].append(summaries[0])
-    if done.returncode == 1 and not any(re.match(r"row \S+, missed", line) for line in done.stdout.splitlines()):
-        point["faults"].append("signoff sim exited with 1 and named no missed row")
+    # Verdict of signoff sim; rows such as the efficiency at light load miss, which is no fault here
+    point["faults"] += verdict_faults(done, rf"{BENCHES[bench][1]} {corner['name']} ", [])
 
     for figure in FIGURES:
         if figures.get(figure) is None:
