@@ -10,8 +10,8 @@ or channel sees more than one supply in steady state. The pump is clocked at 50 
 two equal slices. RNG runs both (high range, 100 uA) or one (low range, 20 uA). The flying
 capacitors, the V2 reservoir and the 40 pF output capacitor are part of the IP.
 
-Every figure below names the run that made it. "CI run @CI" is `.ci/run` in a fresh clone of
-commit @COMMIT, with the core drawn, extracted by signoff and simulated in place of its schematic,
+Every figure below names the run that made it. "CI run 7" is `.ci/run` in a fresh clone of
+commit 3c64e25, with the core drawn, extracted by signoff and simulated in place of its schematic,
 the other analog blocks as schematics and the control logic as the transistors of its routed
 netlist. Model figures come from `make model CORNER=...` on commit c420f9c, and they are marked
 as the model's. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res wcs, cap bcs) and
@@ -83,7 +83,86 @@ VSS, and the discharge block brings OUT to V2 and V2 to VDD.
 Electrical characteristics
 --------------------------
 
-@TABLE
+All rows are on transistors with the extracted core (CI run 7). A row marked 1.08 V runs every
+corner at VDD 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 12 12
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - OUT at 100 uA, high range, corner supply
+     - at least 2.8 V
+     - 3.436 V
+     - 3.057 V
+     - 3.802 V
+   * - OUT at 100 uA, high range, 1.08 V
+     - at least 2.8 V
+     - 3.071 V
+     - 3.057 V
+     - 3.080 V
+   * - OUT at 20 uA, low range, 1.08 V
+     - at least 2.8 V
+     - 3.155 V
+     - 3.148 V
+     - 3.158 V
+   * - Ripple at 100 uA, high range, peak to peak
+     - at most 40 mV
+     - 7.0 mV
+     - 6.4 mV
+     - 7.9 mV
+   * - Ripple at 20 uA, low range
+     - at most 40 mV
+     - 2.1 mV
+     - 1.7 mV
+     - 2.6 mV
+   * - Ripple at 100 uA with mismatch, 8 fixed-seed samples
+     - at most 40 mV
+     - 6.9 to 7.3 mV
+     -
+     -
+   * - Rise from zero to 90% under 100 uA
+     - at most 3 us
+     - 0.86 us
+     - 1.26 us
+     - 0.65 us
+   * - Efficiency at 100 uA
+     - at least 60%
+     - 64.5%
+     -
+     -
+   * - Supply power at 100 uA
+     - at most 1.0 mW
+     - 0.532 mW
+     -
+     -
+   * - Worst \|Vgs\|, \|Vgd\|, \|Vds\| of the pump's devices over VDD
+     - at most 1.1
+     - 1.075
+     - 1.077
+     - 1.084
+   * - Worst of any device, the control's kit flip-flops included
+     - at most 1.1
+     - 1.319
+     - 1.412
+     - 1.204
+   * - Model against the transistors at 100 uA
+     - at most 3%
+     - 0.19%
+     - 0.20%
+     - 0.20%
+
+The row for every device is not met. It is set by the kit's flip-flop sg13g2_dfrbpq_1 in the
+control at an EN fall with CLK low, where a floating node of its master latch is pumped about
+0.4 V below VSS. The pump's own devices stay within 1.1 x VDD over start-up, range changes,
+restarts and power-down. The 70% efficiency stretch is missed (64.5%) and the 20 mV ripple
+stretch is met. The low-range output is judged over 0.6 to 1.0 us, before it has quite settled,
+and reads up to 6 mV above its settled value at tt and up to 2.5 mV at slow and fast (see
+Output against load).
 
 Output against load
 -------------------
@@ -91,22 +170,31 @@ Output against load
 .. image:: output_load.png
 
 The points are the whole pump on transistors with the extracted core (`make load` on commit
-@LOADCOMMIT, `doc/load.rst`), each corner at its own supply. The lines are the model fitted at
-the same corner. In the high range the output falls by about 1.2 kohm x I at tt (the model's
+fd05f69, `doc/load.rst`, with the plain-synthesis control), each corner at its own supply.
+The lines are the model fitted at the same corner. In the high range the output falls by about 1.2 kohm x I at tt (the model's
 R2 + R3, table below), and it stays above 2.8 V up to 150 uA at every corner. The low range has
-twice the output resistance, so its output falls twice as fast with load. @LOADNOTE
+twice the output resistance, so its output falls twice as fast with load.
+Over both sweeps the model is within 0.4% of the transistors (11 mV at 150 uA at slow). The
+low range settles more slowly than the high range, so the sweep judges it over 1.6 to 2.0 us,
+where the ``lo`` bench of CI judges it over 0.6 to 1.0 us and reads it up to 6 mV high at tt.
 
 Start-up
 --------
 
 .. image:: startup.png
 
-VDD ramps from zero with EN low, and EN rises at 0.3 us under a 100 uA load. @STARTUP
+VDD ramps from zero in 0.2 us with EN low, and EN rises at 0.3 us under a 100 uA load (CI run 7,
+``startup`` bench). Before EN rises the bypasses hold OUT about two thresholds below VDD.
+After the 8 clocks of rest the soft start lifts the plate swing to about one NMOS threshold and
+ramps it to VDD, and OUT reaches 90% of its final value 0.86 / 1.26 / 0.65 us after EN rises at
+tt / slow / fast.
 
 Ripple
 ------
 
-@RIPPLE
+Ripple is the largest peak to peak over any 20 ns period of the steady window, and it grows
+with load (`doc/load.rst`): at tt from 3.2 mV at no load to 9.6 mV at 150 uA in the high range,
+and from 1.5 to 2.9 mV over 0 to 40 uA in the low range.
 
 The model carries the ripple spectrum at 100 uA, which CI does not simulate. Each edge hands OUT
 half a period's charge through the delivering switch with time constant tau, which is fitted to
@@ -187,37 +275,600 @@ to 2.91 V.
 Efficiency and supply current
 -----------------------------
 
-@EFFICIENCY
+At tt and 100 uA (CI run 7, ``hi`` bench) the pump draws 0.532 mW and delivers 0.344 mW, 64.5%.
+The supply current splits by block as follows. The reverse charge through the cells' rails at
+the plate crossings is 220 fC per edge.
+
+.. list-table:: Supply current at tt, 100 uA, high range
+   :header-rows: 1
+
+   * - Branch
+     - Current
+   * - drivers and soft start
+     - 314 uA
+   * - doubler refill switches
+     - 101 uA
+   * - phase generator and control
+     - 29 uA
+   * - bleeder (returned to VDD)
+     - -1 uA
+
+Efficiency rises with load, from 33% at 25 uA to 72% at 150 uA at tt (`doc/load.rst`, from the
+plain-synthesis control, which draws about 5 uA less than the routed one, so those figures are
+about 0.7 points above this circuit's at 100 uA). The model puts the efficiency at 100 uA at
+67.3 / 70.4 / 63.2% at tt / slow / fast, about 3 points above the transistors at tt.
 
 Power-down and bleed-down
 -------------------------
 
-@OFF
+When EN falls the phases stop at once, the plates are held at VSS, the soft start pulls VDRV to
+VSS and the discharge block closes its paths from OUT to V2 and from V2 to VDD. Each path is a
+PMOS with its gate on the lower rail, so it returns its rail quickly to within about a threshold
+of the next one and then turns off, and the bleeder sections take the rails the rest of the way.
+
+.. list-table:: Bleed-down after EN falls, high range, no load, CLK stopped (make off on commit 97adc90, transistors)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - OUT before EN falls
+     - 3.561 V
+     - 3.206 V
+     - 3.911 V
+   * - OUT within 10 mV of VDD
+     - 731 us
+     - 977 us
+     - 363 us
+   * - V2 within 10 mV of VDD
+     - 603 us
+     - 826 us
+     - 306 us
+   * - worst stress, pump devices
+     - 1.074 x VDD
+     - 1.077 x VDD
+     - 1.084 x VDD
+   * - worst stress, all devices (the control's flip-flops at the EN fall)
+     - 1.328 x VDD
+     - 1.418 x VDD
+     - 1.205 x VDD
+   * - largest forward bias
+     - 0.43 V
+     - 0.46 V
+     - 0.34 V
+
+The model's bleed-down (make model on commit c420f9c) brings OUT within 10 mV of VDD in 375 /
+396 / 339 us at tt / slow / fast, about half the transistors' time, so for the bleed-down the
+model is optimistic. Its rails carry only the 22 pF reservoir and the 40 pF output capacitor, not
+the flying capacitors that the parked cells keep on them, and its bleeder sections are the
+nominal 0.93 Mohm at every corner. Which of these sets the difference was not run down.
 
 Held low under load
 -------------------
 
-@PARK
+With EN held low the pump parks at once, and a load that keeps drawing pulls OUT down under V2
+and then under VDD. The current then reaches OUT through the bypasses and through the tripler's
+p+ junctions into the OUT n-well, which are the emitters of vertical PNPs into the substrate. The
+layout rings each OUT n-well with substrate ties. Every pump does this once it is disabled under
+load. The ``park_load`` bench of CI run 7 holds EN low for 2 us under 100 uA and then raises it.
+
+.. list-table:: EN held low for 2 us under 100 uA (CI run 7, ``park_load``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - largest forward bias while parked
+     - 0.84 V
+     - 0.93 V
+     - 0.65 V
+   * - junction current into the OUT n-well, peak / mean
+     - 35.5 / 18.1 uA
+     - 47.1 / 20.3 uA
+     - 27.2 / 12.1 uA
+   * - junction current into the V2 n-wells, peak / mean
+     - 0.4 / 0.06 uA
+     - 1.3 / 0.24 uA
+     - 1.4 / 0.30 uA
+   * - largest forward bias at the restart that follows
+     - 0.97 V
+     - 0.98 V
+     - 0.79 V
+   * - worst stress of the pump's devices
+     - 1.075 x VDD
+     - 1.076 x VDD
+     - 1.074 x VDD
+
+The rest of the load current reaches OUT through device channels, which the bench does not split
+by device. The forward bias at the restart after such a park, and after any EN pulse under load,
+is above the 0.5 V that the design allows at a restart (next section).
 
 Restart after an EN pulse
 -------------------------
 
-@RESTART
+After an EN pulse the control holds the pump at rest for 8 clocks (165 to 176 ns after EN rises)
+while the discharge block returns the rails, and then the soft start ramps again. Every restart
+deck pulses EN low for 200 ns.
+
+.. list-table:: Restarts (CI run 7; restart_bleed from make stress STRESS=restart_bleed on commit 6a6c90a)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Deck
+     - pump devices, worst x VDD (tt / slow / fast)
+     - largest forward bias (tt / slow / fast)
+     - OUT - V2 at the release (tt / slow / fast)
+   * - restart_p1, no load, EN falls in P1
+     - 1.074 / 1.077 / 1.084
+     - 0.35 / 0.43 / 0.37 V
+     - 0.56 / 0.62 / 0.47 V
+   * - restart_p2, no load, EN falls in P2
+     - 1.074 / 1.077 / 1.084
+     - 0.44 / 0.46 / 0.36 V
+     - 0.56 / 0.62 / 0.48 V
+   * - restart_lo, low range, 20 uA
+     - 1.075 / 1.076 / 1.084
+     - 0.44 / 0.46 / 0.39 V
+     - 0.53 / 0.54 / 0.45 V
+   * - restart_bleed, EN raised in the low range while the rails return, then RNG high
+     - 1.074 / 1.077 / 1.084
+     - 0.44 / 0.46 / 0.39 V
+     - 0.54 / 0.61 / 0.44 V
+   * - restart_load_p1, 100 uA
+     - 1.075 / 1.076 / 1.074
+     - 0.58 / 0.95 / 0.56 V
+     - 0.18 / -0.09 / 0.24 V
+   * - restart_load_p2, 100 uA
+     - 1.075 / 1.077 / 1.075
+     - 0.57 / 0.95 / 0.55 V
+     - 0.20 / -0.07 / 0.25 V
+
+At no load the restarts meet both bounds at every corner. Under 100 uA they do not: while the
+pump rests the load draws on OUT alone, the parked flying nodes forward-bias the OUT n-well, and
+the first edges after the release push their charge into OUT through the junctions. This is an
+open row of the design (`doc/failures.rst`, section Forward bias while the pump takes up a load).
+A restart under load should therefore be avoided, or the load held off until OUT has recovered.
 
 Stress map
 ----------
 
-@STRESS
+The worst \|Vgs\|, \|Vgd\| and \|Vds\| of each device class over the ``stress`` bench (start-up from
+zero under 100 uA, range changes at 100 and 20 uA, power-down), and the highest junction-to-
+substrate voltage (drain or source of an NMOS, n-well of a PMOS). The forward column covers the
+whole deck, the VDD ramp before EN rises included, which the forward-bias rows leave out.
+Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
+
+.. list-table:: Stress map at tt (VDD 1.20 V)
+   :header-rows: 1
+   :widths: 36 7 9 9 9 9 10 9
+
+   * - Class
+     - count
+     - \|Vgs\|
+     - \|Vgd\|
+     - \|Vds\|
+     - x VDD
+     - junction
+     - forward
+   * - control (kit cells), NMOS
+     - 162
+     - 1.368
+     - 1.375
+     - 1.582
+     - 1.319
+     - 1.368
+     - 0.437
+   * - control (kit cells), PMOS
+     - 162
+     - 1.384
+     - 1.375
+     - 1.456
+     - 1.213
+     - 1.200
+     - 0.245
+   * - core (extracted: tripler cells and drivers), NMOS
+     - 22
+     - 1.250
+     - 1.254
+     - 1.239
+     - 1.045
+     - 3.586
+     - 0.155
+   * - core (extracted: tripler cells and drivers), PMOS
+     - 28
+     - 1.255
+     - 1.254
+     - 1.220
+     - 1.046
+     - 3.561
+     - 0.263
+   * - discharge, NMOS
+     - 7
+     - 1.243
+     - 1.238
+     - 1.243
+     - 1.036
+     - 3.573
+     - 0.088
+   * - discharge, PMOS
+     - 9
+     - 1.235
+     - 1.238
+     - 1.240
+     - 1.033
+     - 3.561
+     - 0.615
+   * - doubler cells, NMOS
+     - 6
+     - 1.205
+     - 1.205
+     - 1.205
+     - 1.004
+     - 2.406
+     - 0.001
+   * - doubler cells, PMOS
+     - 4
+     - 1.195
+     - 1.205
+     - 1.195
+     - 1.004
+     - 2.391
+     - 0.321
+   * - doubler drivers, NMOS
+     - 8
+     - 1.250
+     - 1.253
+     - 1.235
+     - 1.044
+     - 1.235
+     - 0.113
+   * - doubler drivers, PMOS
+     - 8
+     - 1.255
+     - 1.253
+     - 1.223
+     - 1.046
+     - 1.200
+     - 0.035
+   * - phase generator, NMOS
+     - 53
+     - 1.302
+     - 1.319
+     - 1.435
+     - 1.196
+     - 1.294
+     - 0.223
+   * - phase generator, PMOS
+     - 53
+     - 1.302
+     - 1.322
+     - 1.458
+     - 1.215
+     - 1.200
+     - 0.257
+   * - soft start, NMOS
+     - 8
+     - 1.289
+     - 1.289
+     - 1.289
+     - 1.074
+     - 1.289
+     - 0.061
+   * - soft start, PMOS
+     - 7
+     - 1.228
+     - 1.289
+     - 1.228
+     - 1.074
+     - 1.200
+     - 0.089
+
+.. list-table:: Stress map at slow (VDD 1.08 V)
+   :header-rows: 1
+   :widths: 36 7 9 9 9 9 10 9
+
+   * - Class
+     - count
+     - \|Vgs\|
+     - \|Vgd\|
+     - \|Vds\|
+     - x VDD
+     - junction
+     - forward
+   * - control (kit cells), NMOS
+     - 162
+     - 1.245
+     - 1.292
+     - 1.525
+     - 1.412
+     - 1.273
+     - 0.460
+   * - control (kit cells), PMOS
+     - 162
+     - 1.299
+     - 1.292
+     - 1.356
+     - 1.256
+     - 1.080
+     - 0.259
+   * - core (extracted: tripler cells and drivers), NMOS
+     - 22
+     - 1.137
+     - 1.136
+     - 1.114
+     - 1.053
+     - 3.235
+     - 0.177
+   * - core (extracted: tripler cells and drivers), PMOS
+     - 28
+     - 1.136
+     - 1.136
+     - 1.108
+     - 1.052
+     - 3.207
+     - 0.429
+   * - discharge, NMOS
+     - 7
+     - 1.118
+     - 1.117
+     - 1.157
+     - 1.071
+     - 3.225
+     - 0.118
+   * - discharge, PMOS
+     - 9
+     - 1.117
+     - 1.117
+     - 1.139
+     - 1.055
+     - 3.207
+     - 0.636
+   * - doubler cells, NMOS
+     - 6
+     - 1.092
+     - 1.090
+     - 1.092
+     - 1.011
+     - 2.172
+     - 0.002
+   * - doubler cells, PMOS
+     - 4
+     - 1.076
+     - 1.090
+     - 1.076
+     - 1.009
+     - 2.151
+     - 0.367
+   * - doubler drivers, NMOS
+     - 8
+     - 1.137
+     - 1.136
+     - 1.126
+     - 1.053
+     - 1.126
+     - 0.108
+   * - doubler drivers, PMOS
+     - 8
+     - 1.143
+     - 1.136
+     - 1.111
+     - 1.059
+     - 1.080
+     - 0.046
+   * - phase generator, NMOS
+     - 53
+     - 1.219
+     - 1.217
+     - 1.333
+     - 1.235
+     - 1.200
+     - 0.266
+   * - phase generator, PMOS
+     - 53
+     - 1.202
+     - 1.193
+     - 1.351
+     - 1.251
+     - 1.080
+     - 0.267
+   * - soft start, NMOS
+     - 8
+     - 1.162
+     - 1.162
+     - 1.162
+     - 1.076
+     - 1.162
+     - 0.061
+   * - soft start, PMOS
+     - 7
+     - 1.108
+     - 1.162
+     - 1.114
+     - 1.076
+     - 1.080
+     - 0.083
+
+.. list-table:: Stress map at fast (VDD 1.32 V)
+   :header-rows: 1
+   :widths: 36 7 9 9 9 9 10 9
+
+   * - Class
+     - count
+     - \|Vgs\|
+     - \|Vgd\|
+     - \|Vds\|
+     - x VDD
+     - junction
+     - forward
+   * - control (kit cells), NMOS
+     - 162
+     - 1.512
+     - 1.493
+     - 1.589
+     - 1.204
+     - 1.512
+     - 0.355
+   * - control (kit cells), PMOS
+     - 162
+     - 1.516
+     - 1.493
+     - 1.516
+     - 1.149
+     - 1.320
+     - 0.199
+   * - core (extracted: tripler cells and drivers), NMOS
+     - 22
+     - 1.431
+     - 1.431
+     - 1.361
+     - 1.084
+     - 3.934
+     - 0.137
+   * - core (extracted: tripler cells and drivers), PMOS
+     - 28
+     - 1.431
+     - 1.431
+     - 1.336
+     - 1.084
+     - 3.913
+     - 0.212
+   * - discharge, NMOS
+     - 7
+     - 1.367
+     - 1.359
+     - 1.367
+     - 1.036
+     - 3.921
+     - 0.018
+   * - discharge, PMOS
+     - 9
+     - 1.355
+     - 1.359
+     - 1.363
+     - 1.032
+     - 3.913
+     - 0.595
+   * - doubler cells, NMOS
+     - 6
+     - 1.316
+     - 1.318
+     - 1.316
+     - 0.999
+     - 2.637
+     - 0.000
+   * - doubler cells, PMOS
+     - 4
+     - 1.316
+     - 1.318
+     - 1.316
+     - 0.999
+     - 2.630
+     - 0.346
+   * - doubler drivers, NMOS
+     - 8
+     - 1.357
+     - 1.390
+     - 1.347
+     - 1.053
+     - 1.347
+     - 0.099
+   * - doubler drivers, PMOS
+     - 8
+     - 1.391
+     - 1.390
+     - 1.339
+     - 1.054
+     - 1.320
+     - 0.027
+   * - phase generator, NMOS
+     - 53
+     - 1.403
+     - 1.487
+     - 1.510
+     - 1.144
+     - 1.402
+     - 0.171
+   * - phase generator, PMOS
+     - 53
+     - 1.408
+     - 1.489
+     - 1.524
+     - 1.155
+     - 1.320
+     - 0.211
+   * - soft start, NMOS
+     - 8
+     - 1.382
+     - 1.382
+     - 1.382
+     - 1.047
+     - 1.382
+     - 0.055
+   * - soft start, PMOS
+     - 7
+     - 1.343
+     - 1.382
+     - 1.343
+     - 1.047
+     - 1.320
+     - 0.062
+
+The junctions to substrate reach 3VDD (3.9 V at fast) on the core's tripler drains and the OUT
+n-wells, against the kit's junction breakdown of about 12 V. Above 1.1 x VDD are only the
+control's kit cells and the phase generator, whose stack nodes are pumped past the rails at
+clock edges and clears.
 
 Control logic
 -------------
 
-@CTRL
+The control (`rtl/ledrail_ctrl.sv`) clears run0 and run1 at once when EN falls, with or without a
+clock. After EN rises it passes EN through a two-flop synchroniser and a 3-bit count, so run0
+rises at the 9th rising CLK edge, and it retimes RNG into run1 through two flip-flops. It goes
+through the kit's stock OpenROAD flow, and the whole-pump benches simulate the transistors of the
+routed netlist, with the flow's port buffers, clock tree and one hold buffer. Through them run0
+and run1 leave about 411 ps after CLK rises at tt, 200 ps later than from the plain synthesis.
+
+.. list-table:: Control logic (CI run 7)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Self-checking testbench, failed checks (4 seeds, 328,335 checks)
+     - 0
+     - 0
+   * - Reset test, outputs unknown after EN
+     - 0
+     - 0
+   * - Worst setup slack, routed, slow and fast Liberty corners, 5% derate
+     - 9.154 ns
+     - at least 0 ns
+   * - Worst hold slack, same
+     - 0.123 ns
+     - at least 0 ns
+   * - Detailed-route violations
+     - 0
+     - 0
+   * - Cells of the routed netlist
+     - 26 (7 flip-flops sg13g2_dfrbpq_1, 4 port buffers, 3 clock buffers, 1 hold buffer)
+     -
+
+The setup figure is the EN release bounded to half a period, and the hold figure is run0 against
+its 0 ns minimum output delay at the fast corner. The Liberty corners of the flow are the kit's
+(slow at 1.08 V and 125 C, fast at 1.32 V and -40 C), not the SPICE corners above.
 
 Area
 ----
 
-@AREA
+The core is drawn (`make layout`): 226.985 um by 134.585 um, 0.0306 mm2, with its four flying
+capacitors as 4.5 pF units in a common-centroid array and the OUT n-wells ringed by substrate
+ties. It is DRC clean in the kit's deck and matches its schematic in LVS (CI run 7). The other
+blocks are not drawn. Their capacitors alone take 0.078 mm2 of cap_cmim (four 9 pF doubler
+halves, the 22 pF V2 reservoir, the 40 pF output capacitor and the 20 pF VDRV reservoir), so the
+whole IP is estimated at about 0.11 to 0.12 mm2. The routed control is 521 um2 of cells in a
+95 um by 95 um block, most of which is the stock power grid's margin.
 
 .. image:: core_layout.png
 
@@ -307,3 +958,17 @@ the whole pump at the same point and prints the error.
      - 0.19%
      - 0.20%
      - 0.20%
+
+Plots
+-----
+
+``output_load.png`` and ``startup.png`` are drawn by ``scripts/datasheet_plots.py`` (matplotlib,
+from ``requirements-doc.txt``) from ``build/load/points.json`` of ``make load``, the fits that
+``make model`` writes at each corner and the ``startup`` runs of CI run 7:
+
+.. code-block:: sh
+
+   python3 scripts/datasheet_plots.py --model '<run>/model_records/{corner}/model.json' \
+       --startup '<CI clone>/build/signoff/ledrail/spec/startup/{corner}/startup.raw'
+
+``core_layout.png`` is drawn by ``scripts/layout_png.py`` (``make doc/core_layout.png``).

@@ -4,12 +4,14 @@ Design review
 The plan was reviewed before design work by reading and hand calculation (R1 to R8), a second
 reading added two cases (S1, S2), and the first whole-pump circuit was reviewed from its own
 netlists and waveforms (R9 to R16). C1 and C2 are the cases that we worked through when the
-soft start gained its ramp floor and the rest count was halved, after the review. Each finding below has its failing case, its severity, the
+soft start gained its ramp floor and the rest count was halved, and C3 the case of the routed
+control netlist, after the review. Each finding below has its failing case, its severity, the
 fix that the design carries, and the run that covers it. "CI run 4" is the CI run of commit
 bf5ad6f in a fresh clone with the core drawn and extracted, the first with the soft start's
 ramp floor and the 8-clock rest count. "CI run 1" is the CI run of commit 99014db, before the
-discharge block's power-up capacitors, the ramp floor and the shorter count. Everything else
-is the hand estimate of the review.
+discharge block's power-up capacitors, the ramp floor and the shorter count. "CI run 7" is the
+CI run of commit 3c64e25, the first with the routed control netlist. Everything else is the
+hand estimate of the review.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +67,9 @@ is the hand estimate of the review.
        run0 is low. The bleeders alone, for the case where the block is off, are left to the off
        bench.
      - ``out_v2_rest_v`` and ``v2_vdd_rest_v`` at each release (0.47 V and 0.44 V at tt after
-       the power-down of the ``stress`` bench, CI run 4). The off bench is not built yet.
+       the power-down of the ``stress`` bench, CI run 4). ``make off`` runs the bleed-down with
+       the clock stopped to 2 ms: OUT within 10 mV of VDD after 731 / 977 / 363 us at tt / slow /
+       fast, pump devices at most 1.084 VDD (commit 97adc90).
    * - R6
      - The CPU budget was half the real cost.
      - medium
@@ -143,6 +147,7 @@ is the hand estimate of the review.
        and checks the pulses 1 ps before, at and after it, in CI.
      - ``phasegen`` bench, rows ``phase_shortest``, ``phase_overlap`` and ``phase_misses`` on
        every decision except RUN0 rising. CI run 4: 9.986 to 9.999 ns, 15 to 30 ps and no miss.
+       CI run 7, with the routed control (C3): 9.986 to 10.007 ns, 15 to 34 ps and no miss.
        The RUN0-rising decision (138 ps at tt, 209 ps at slow, 115 ps at fast, where the
        control's release lands) can shorten the first pulse to 9.24 ns or let slice 1 skip its
        first P2 (CI run 4). That is shown harmless: both outcomes leave a slice with both plates
@@ -154,7 +159,9 @@ is the hand estimate of the review.
      - medium
      - Stress events as separate decks side by side, and both configurations in parallel.
      - CI wall time and each configuration's wall time, printed by ``.ci/run`` and recorded in
-       the README. Not met: CI run 4 took 45 minutes (ledrail 2692 s, core 384 s).
+       the README. Not met: CI run 4 took 45 minutes (ledrail 2692 s, core 384 s). The model
+       bench, the flow and the control bench add about 6 minutes of work to the ledrail
+       configuration, and CI run 7 took 75 minutes on a machine shared with a load sweep.
    * - R14
      - A pump parked under load forward-biases its p+ into the OUT n-well once OUT falls under V2.
      - medium
@@ -195,6 +202,17 @@ is the hand estimate of the review.
        The restart decks pulse EN for 200 ns only; a shorter pulse is not run.
      - ``restart_p1``, ``restart_p2``, ``restart_bleed`` at every corner: pump devices at
        most 1.084 VDD in CI run 4, ``out_v2_rest_v`` 0.44 to 0.62 V.
+
+   * - C3
+     - The whole-pump benches take the control's routed netlist, whose port buffers and clock
+       tree make run0 and run1 arrive about 411 ps after CLK rises at tt instead of 209 ps, and
+       add 48 devices to every stress deck.
+     - medium
+     - The phase generator bench's single runs use the new arrival. Its bisected decision
+       points do not depend on it.
+     - ``phasegen`` rows in CI run 7 (R12). The stress row before and after, ``make stress
+       CORNER=tt``: 1.331 (CI run 6, plain synthesis) and 1.319 VDD (the tree of commit ad61832), the
+       pump's devices 1.0740 and 1.0739, forward bias 0.4595 and 0.4593 V.
 
 Mismatch
 --------

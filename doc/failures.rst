@@ -189,6 +189,38 @@ Fix. The model's block decks set ``rshunt=1e12`` as the low-range restart deck d
 fast went through, and the model met its row at every corner (0.19 to 0.20%, ``make model`` on
 commit c420f9c).
 
+A restart deck that stopped behind the routed control
+-----------------------------------------------------
+
+CI run 7 (commit 3c64e25), the first with the control's routed netlist, stopped the
+``restart_bleed`` deck at fast with "timestep too small" at 1.82 us, trouble with node clk, so
+pump_restart_bleed and forward_restart_bleed had no value there and the sign-off failed. The
+same deck had run through at every corner behind the plain synthesis.
+
+Cause. Not found. The routed control adds a clock buffer on the clock input, beside the phase
+generator, but the waveforms up to the stop were not read node by node.
+
+Fix. The deck sets ``rshunt=1e12``, as the low-range restart does. Run by ngspice on the deck of
+the failed run, the shunt, a 10 fF capacitor on the clock input and trapezoidal integration each
+let it through. The shunt was kept, and ``make stress STRESS=restart_bleed`` on commit 6a6c90a
+ran the deck at tt, slow and fast.
+
+The bleed-down deck that stopped at a clock edge
+------------------------------------------------
+
+The bleed-down deck runs 2 ms with a 100 ns tmax. With the plain-synthesis control it stopped
+at tt on "timestep too small", trouble with node clk, at 225 ns, and a 1 Tohm node shunt let it
+through. Behind the routed control it stopped again at tt, at the clock edge at 125 ns, with the
+shunt, with a plain pulse clock in place of the behavioural one, with tmax at 30 ns and at 10 ns,
+and with ``delmin`` at 1e-22.
+
+Cause. Not found. The same edge passes in every CI deck, which keep tmax at or below 0.5 ns.
+
+Fix. The deck integrates by the trapezoidal rule (``method=trap``), which ran through at every
+corner (``make off`` on commit 97adc90). At slow, where gear also ran through, trap moved the
+rest times by under 0.01%, the pump's stress ratio from 1.0767 to 1.0769 and the control's from
+1.412 to 1.418.
+
 A control floorplan too small for the stock power grid
 -------------------------------------------------------
 

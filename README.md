@@ -58,73 +58,77 @@ supply current by block.
 
 ## Results
 
-The figures come from CI run 4: `.ci/run` in a fresh clone at commit bf5ad6f on 2026-12-25,
-with the core drawn, extracted by signoff and simulated in place of its schematic in every
-whole-pump bench. Its wall times were 384 s for `signoff/core.toml`, 2692 s for
-`signoff/ledrail.toml` and 2702 s in all, on 8 cores, with one other simulation running beside
-it for its first 11 minutes. That run ended `SIGNOFF FAIL` for one reason only: the low-range
-restart's forward bias was met at every corner while its row was still on the pending list. The
-row was then taken off the list. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res wcs,
-cap bcs) and fast (ff, 1.32 V, 125 C, res bcs, cap wcs). A row marked at 1.08 V runs each corner
-at VDD 1.08 V. Every figure is on the transistors with the extracted core and the other blocks as
-schematics.
+The figures come from CI run 7: `.ci/run` in a fresh clone at commit 3c64e25 on 2026-12-25, with
+the core drawn, extracted by signoff and simulated in place of its schematic in every whole-pump
+bench, and the control logic as the transistors of its routed netlist. Its wall times were
+754 s for `signoff/core.toml`, 4396 s for `signoff/ledrail.toml` and 4474 s in all, on 8 cores
+shared for most of the run with a 3-worker load sweep, the bleed-down runs and other simulations. That run
+ended `SIGNOFF FAIL` for one reason: the `restart_bleed` deck stopped at fast on a timestep too
+small at the clock input, so two rows had no value there. The deck was mended (`doc/failures.rst`)
+and rerun at every corner by `make stress STRESS=restart_bleed` on commit 6a6c90a (pump devices
+1.074 / 1.077 / 1.084 x VDD, forward bias 0.44 / 0.46 / 0.39 V, all met). Corners are tt (1.2 V,
+27 C), slow (ss, 1.08 V, -40 C, res wcs, cap bcs) and fast (ff, 1.32 V, 125 C, res bcs, cap wcs). A
+row marked at 1.08 V runs each corner at VDD 1.08 V. Every figure is on the transistors with the
+extracted core and the other analog blocks as schematics, except the model's, which say so.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | vout_typ, output at 100 uA, high range | at least 2.8 V | 3.436 V | | | met |
 | vout_hi, output at 100 uA, high range, 1.08 V | at least 2.8 V | 3.071 V | 3.057 V | 3.080 V | met |
 | vout_hi of `signoff/core.toml`, the same row in the drawn core's configuration | at least 2.8 V | 3.071 V | 3.057 V | 3.080 V | open, tool row in `signoff/pending` |
-| vout_lo, output at 20 uA, low range, 1.08 V | at least 2.8 V | 3.155 V | 3.150 V | 3.158 V | met |
-| stress, worst \|Vgs\|, \|Vgd\|, \|Vds\| over VDD, all devices | at most 1.1 | 1.331 | 1.421 | 1.235 | pending |
+| vout_lo, output at 20 uA, low range, 1.08 V | at least 2.8 V | 3.155 V | 3.148 V | 3.158 V | met |
+| stress, worst \|Vgs\|, \|Vgd\|, \|Vds\| over VDD, all devices | at most 1.1 | 1.319 | 1.412 | 1.204 | pending |
 | ripple_hi, 100 uA | at most 40 mV | 7.0 mV | 6.4 mV | 7.9 mV | met |
-| ripple_lo, 20 uA | at most 40 mV | 2.7 mV | 1.7 mV | 2.6 mV | met |
-| ripple_mismatch, 8 fixed-seed samples | at most 40 mV | 6.7 to 7.2 mV | | | met |
+| ripple_lo, 20 uA | at most 40 mV | 2.1 mV | 1.7 mV | 2.6 mV | met |
+| ripple_mismatch, 8 fixed-seed samples | at most 40 mV | 6.9 to 7.3 mV | | | met |
 | rise, zero to 90% under 100 uA | at most 3 us | 0.86 us | 1.26 us | 0.65 us | met |
-| efficiency at 100 uA | at least 60% | 65.3% | | | met |
-| power, supply at 100 uA | at most 1.0 mW | 0.527 mW | | | met |
-| efficiency_stretch | at least 70% | 65.3% | | | stretch, missed |
+| efficiency at 100 uA | at least 60% | 64.5% | | | met |
+| power, supply at 100 uA | at most 1.0 mW | 0.532 mW | | | met |
+| model, model output against the transistors at 100 uA | at most 3% | 0.19% | 0.20% | 0.20% | met |
+| ctrl_bench, failed checks of the control's testbench | 0 | 0 | | | met |
+| ctrl_reset, outputs unknown after EN | 0 | 0 | | | met |
+| ctrl_setup, ctrl_hold, routed control, slow and fast Liberty corners, 5% derate | at least 0 ns | 9.154 ns, 0.123 ns | | | met |
+| ctrl_route, detailed-route violations | 0 | 0 | | | met |
+| efficiency_stretch | at least 70% | 64.5% | | | stretch, missed |
 | ripple_stretch | at most 20 mV | 7.0 mV | | | stretch, met |
-| model, against the transistors | at most 3% | | | | pending, not built |
-| ctrl_bench, ctrl_reset | 0 | | | | pending, not built |
-| ctrl_setup, ctrl_hold, ctrl_route | slack 0 ns or more, 0 violations | | | | pending, not built |
 
 Rows of the project's own:
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| phase_shortest, shortest phase pulse around every decision point but RUN0 rising | at least 9.5 ns | 9.997 ns | 9.999 ns | 9.986 ns | met |
-| phase_overlap | at most 50 ps | 18.3 ps | 29.6 ps | 15.4 ps | met |
+| phase_shortest, shortest phase pulse around every decision point but RUN0 rising | at least 9.5 ns | 10.007 ns | 9.999 ns | 9.986 ns | met |
+| phase_overlap | at most 50 ps | 18.3 ps | 34.1 ps | 15.4 ps | met |
 | phase_misses | 0 | 0 | 0 | 0 | met |
 | pump_stress (pump devices over VDD), start-up, range and power-down deck | at most 1.1 | 1.074 | 1.076 | 1.084 | met |
-| pump_* , restart and park decks | at most 1.1 | 1.074 to 1.075 | 1.077 | 1.074 to 1.084 | met |
-| forward_* , no-load restarts, EN raised during the return, low-range restart | at most 0.5 V | 0.32 to 0.46 V | 0.38 to 0.47 V | 0.37 to 0.41 V | met |
+| pump_* , restart and park decks | at most 1.1 | 1.074 to 1.075 | 1.076 to 1.077 | 1.074 to 1.084 | met |
+| forward_* , no-load restarts, EN raised during the return, low-range restart | at most 0.5 V | 0.35 to 0.44 V | 0.43 to 0.46 V | 0.36 to 0.39 V | met |
 | forward_stress, start-up from zero under 100 uA | at most 0.5 V | 0.46 V | 0.60 V | 0.59 V | pending |
-| forward_restart_load_p1, p2, 200 ns EN pulse under 100 uA | at most 0.5 V | 0.56 V | 0.95 V | 0.55 to 0.57 V | pending |
+| forward_restart_load_p1, p2, 200 ns EN pulse under 100 uA | at most 0.5 V | 0.57 to 0.58 V | 0.95 V | 0.55 to 0.56 V | pending |
 | forward_park_load, the restart after 2 us parked under 100 uA | at most 0.5 V | 0.97 V | 0.98 V | 0.79 V | pending |
 | layout rules (LU.b, wide-metal spacing) on the drawn core | 0 violations | 0 | | | met |
 
-While EN is held low for 2 us under 100 uA (deck `park_load`), the largest forward bias is
-0.84 / 0.93 / 0.65 V at tt / slow / fast in CI run 4. The p+ junctions in the OUT n-well then
-carry part of the load: at tt their summed current peaks at 35.5 uA and averages 18.0 uA over
-the parked stretch, and those in the V2 n-wells stay under 0.6 uA (`make stress
-STRESS=park_load CORNER=tt` on commit cc9a921, the first with this measurement). The rest of the
-load reaches OUT through device channels, which the bench does not split by device.
+The planted faults are caught in CI run 7: the doubler's n-wells on VDD by vout_hi, the rest
+count that no longer waits for the synchroniser (`tests/faults/rest_count_ungated.patch`) by
+ctrl_bench, and the predriver drawn with 1.3 um channels (`tests/faults/predriver_long_channel.patch`)
+by efficiency, where the model's doubler loss grows from 0.019 to 0.046 of f C VDD (`make model
+CORNER=tt` on a patched copy of commit ad61832: efficiency 56.2%, OUT 3.404 V). A slip tried
+first for the model fault, the doubler's selector PMOS at 0.8 um instead of 8 um, tripled the
+model's R2 (612 to 1879 ohm at tt) and took OUT to 3.338 V and the efficiency to 64.7% at tt,
+so no row caught it.
 
-The drawn core is 226.985 um by 134.585 um (0.0306 mm2), DRC clean in the kit's deck and
-matched by LVS (34 devices, 9 ports). Its extraction adds 688 fF of wiring, 53 to 63 fF on each
-flying node and 92 to 125 fF on each bottom plate.
+The datasheet, `doc/datasheet.rst`, gives both ranges, output against load with the model beside
+the transistors, start-up, ripple, efficiency, the bleed-down, the parked-under-load behaviour,
+the restarts, the stress map of each device class and the area, each figure with its run. The
+behavioural model is `ledrail/model.py`, fitted by `ledrail/model_runs.py` from block runs of
+the doubler stage and the core. The drawn core is 226.985 um by 134.585 um (0.0306 mm2), DRC clean
+in the kit's deck and matched by LVS (34 devices, 9 ports).
 
 ![Core layout](doc/core_layout.png)
 
-At tt and 100 uA the hi bench of CI run 4 splits the supply current as drivers and soft start
-314 uA, doubler refill 101 uA and phase generator with control 25 uA, while the bleeder returns
-1 uA. The reverse charge through the cells' rails is 221 fC per edge, down from 807 fC before
-the plates were made to cross at mid-swing. The whole pump has 489 devices. The stress row is
-set by the control's flip-flops (sg13g2_dfrbpq_1) at an EN fall with CLK low. `signoff/pending`,
-`doc/design_review.rst` and `doc/failures.rst` give the causes of every open row. The crossing
-corners are in `doc/crossings.rst`, from `make crossings` on commit 5051605: every figure with a
-limit is met there, with the high-range output at least 3.039 V (slow and hot) and the rise at
-most 1.04 us.
+The whole pump has 537 devices, 48 more than with the plain synthesis of the control, since the
+routed netlist adds port, clock-tree and hold buffers. `signoff/pending`, `doc/design_review.rst` and `doc/failures.rst` give the causes of
+every open row. The crossing corners are in `doc/crossings.rst`, from `make crossings` on commit
+5051605, before the routed control.
 
 Only `SIGNOFF PASS` is a sign-off. While a row or part stands in `signoff/pending` the last line
 of the sign-off run is `SIGNOFF OPEN`, and no release is cut.
@@ -137,7 +141,7 @@ make test                      # the Python tests
 ```
 
 Both work on a fresh clone. The Makefile installs the Python packages that it needs on first use
-(numpy and pytest, from requirements.txt) and synthesises the control logic.
+(numpy and pytest, from requirements.txt) and runs the control logic through the stock OpenROAD flow.
 
 ## Make targets
 
