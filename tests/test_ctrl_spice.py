@@ -40,6 +40,18 @@ def test_two_cells(tmp_path):
     ]
 
 
+def test_flip_flop_named_after_its_register(tmp_path):
+    # as the flow writes it: the register's name before the '$', a port buffer after its Q
+    text = (CASES / "ctrl_two_cells.v").read_text()
+    text = text.replace("sg13g2_dfrbpq_1 _2_ (", "sg13g2_dfrbpq_1 \\count[1]$_DFF_PN0_  (")
+    verilog = tmp_path / "flow.v"
+    verilog.write_text(text)
+    output = tmp_path / "flow.sp"
+    result = run_converter(verilog, output)
+    assert result.returncode == 0, result.stderr
+    assert ["Xcount_1_", "Q", "CLK", "_0_", "CLEAR_N", "VDD", "VSS", "sg13g2_dfrbpq_1"] in cell_lines(output.read_text())
+
+
 def test_cell_definitions_copied(tmp_path):
     output = tmp_path / "two_cells.sp"
     assert run_converter(CASES / "ctrl_two_cells.v", output).returncode == 0
