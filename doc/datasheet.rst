@@ -201,7 +201,7 @@ half a period's charge through the delivering switch with time constant tau, whi
 the ripple of the core's block run at 50 uA. The model's peak to peak is 30 to 40% above the
 whole pump's at 100 uA, so its spectrum is an upper estimate. Its cause was not run down.
 
-.. list-table:: Ripple harmonics at 100 uA, high range, from the model (mV peak)
+.. list-table:: Ripple harmonics at 100 uA, high range, from the model (mV peak, make model on commit c420f9c)
    :header-rows: 1
 
    * - Frequency
@@ -228,7 +228,7 @@ whole pump's at 100 uA, so its spectrum is an upper estimate. Its cause was not 
      - 9.6
      - 8.2
      - 11.3
-   * - peak to peak, transistors (the model's whole-pump run)
+   * - peak to peak, transistors (the whole-pump run of the same make model)
      - 7.0
      - 6.4
      - 7.9
@@ -236,11 +236,12 @@ whole pump's at 100 uA, so its spectrum is an upper estimate. Its cause was not 
 Load steps
 ----------
 
-From the model: the load steps from 20 uA to 100 uA at 0.5 us and back at 2.5 us. The stages
+From the model (make model on commit c420f9c): the load steps from 20 uA to 100 uA at 0.5 us and
+back at 2.5 us. The stages
 are first-order, so the output neither overshoots nor rings, and it settles within 2 mV in the
 times below.
 
-.. list-table:: Load step 20 to 100 uA and back, from the model
+.. list-table:: Load step 20 to 100 uA and back, from the model (make model on commit c420f9c)
    :header-rows: 1
 
    * - Range
