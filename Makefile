@@ -39,7 +39,8 @@ build/ctrl/ledrail_ctrl.sp: build/ctrl/ledrail_ctrl.v scripts/ctrl_spice.py
 # BEHAVIOURAL MODEL
 # Fits the model from block runs at one corner, holds it to the whole pump and prints its long records
 model: tools deps ctrl layout
-	@signoff sim benches/model.toml model_records --corner $(CORNER) --samples 0 --out build/model/$(CORNER); \
+	@$(PYTHON) scripts/corner.py $(CORNER) >/dev/null || exit 1; \
+	signoff sim benches/model.toml model_records --corner $(CORNER) --samples 0 --out build/model/$(CORNER); \
 	status=$$?; \
 	grep -v "Reference value" build/model/$(CORNER)/spec/model_records/$(CORNER)/command.log || exit 1; \
 	exit $$status

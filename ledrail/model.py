@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import math
 
 import numpy as np
@@ -60,6 +61,32 @@ def supply_current(pump, load, slices=2):
 def efficiency_pct(pump, load, slices=2):
     _, out = rails(pump, load, slices)
     return 100 * out * load / (pump.vdd * supply_current(pump, load, slices))
+
+
+# FITTED PUMP ON FILE
+
+def write_fit(path, pump, tau, extra):
+    """The fitted pump and tau, with whatever else the run reports, as JSON."""
+    record = dict(extra, pump={"vdd": pump.vdd, "doubler": dataclasses.asdict(pump.doubler),
+                               "tripler": dataclasses.asdict(pump.tripler),
+                               "refill": pump.refill, "logic": pump.logic}, tau=tau)
+    with open(path, "w") as handle:
+        json.dump(record, handle, indent=1)
+
+
+def read_fit(path):
+    """The pump and tau that write_fit stored."""
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+        saved = record["pump"]
+        pump = Pump(vdd=saved["vdd"], doubler=Stage(**saved["doubler"]), tripler=Stage(**saved["tripler"]),
+                    refill=saved["refill"], logic=saved["logic"])
+        return pump, record["tau"]
+    except (OSError, ValueError) as error:
+        raise LedrailError(f"cannot read {path}: {error}") from None
+    except (KeyError, TypeError) as error:
+        raise LedrailError(f"{path} holds no fitted pump: {error!r}") from None
 
 
 # FIT FROM BLOCK RUNS

@@ -4,7 +4,7 @@ import os
 import numpy as np
 
 from ledrail import LedrailError, model
-from ledrail.model_runs import BENCHES, environment, simulate
+from ledrail.blockrun import BENCHES, environment, simulate
 
 # LOAD STEPS (s, uA): 20 uA up to 100 uA and back, in each range
 STEP_UP = 0.5e-6
@@ -19,7 +19,7 @@ DISCHARGE_FIT = (2e-6, 1e-3)   # switch currents fitted between these bounds (A)
 
 # DISCHARGE BLOCK RUN
 
-def fit_discharge(env, vdd):
+def fit_discharge(env):
     """beta and |Vt| of both discharge switches from a slow ramp of both differences."""
     wave = simulate(env, "discharge", "ledrail model: discharge block with EN low",
                     {"iload": 0}, os.path.join(BENCHES, "model", "discharge.sp"), "block.raw")
@@ -71,7 +71,7 @@ def report(pump, tau, folder):
     for order, amplitude in enumerate(harmonics, start=1):
         figures[f"ripple_{100 * order}mhz_mv"] = 1e3 * amplitude
 
-    discharge, thresholds = fit_discharge(env, pump.vdd)
+    discharge, thresholds = fit_discharge(env)
     v2_start, out_start = model.rails(pump, 0.0)
     time, v2, out = model.bleed_down(pump, discharge, out_start, v2_start, BLEED_STOP)
     figures["discharge_beta_out_ua_v2"] = 1e6 * discharge.beta_out

@@ -1,16 +1,12 @@
 import argparse
-import json
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-from ledrail import LedrailError, model, power, rawfile, ripple
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCHES = os.path.join(ROOT, "benches")
+from ledrail import LedrailError, model, model_records, power, ripple
+from ledrail.blockrun import BENCHES, environment, simulate
 
 # Loads of the block runs (uA), either side of the 100 uA that the row is judged at
 DOUBLER_LOADS = (50, 150)
@@ -29,14 +25,6 @@ WIRES = {"vddl": 1.0, "vddd": 0.2, "vddc": 0.5}
 
 # RUNS
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LedrailError(f"{', '.join(missing)} not set; run the model through signoff")
-    return {name: os.environ[name] for name in names}
-
-
 def core_source(netlist):
     """'extracted' or 'schematic', from whether the core that signoff hands over instantiates
     the tripler cell or holds the extracted devices."""
@@ -49,33 +37,6 @@ def core_source(netlist):
     if not body:
         raise LedrailError(f"{netlist} holds no core")
     return "schematic" if re.search(r"\btripler\s*$", body.group(1), re.M | re.I) else "extracted"
-
-
-def spiceinit():
-    path = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise LedrailError(f"cannot read the kit's {path}: {error.strerror}") from None
-
-
-def simulate(env, name, title, params, body, raw):
-    """One ngspice run in its own folder under the bench's run folder; returns its waveform."""
-    folder = os.path.join(env["SIGNOFF_DIR"], name)
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(spiceinit())
-    settings = " ".join(f"{key}={value:.6g}" for key, value in params.items())
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-                     f".param {settings}\n.include {body}\n.end\n")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, PDK="ihp-sg13g2")).returncode
-    if status != 0:
-        raise LedrailError(f"{name}: ngspice exited with {status}, see {folder}/run.log")
-    return rawfile.read(os.path.join(folder, raw))
 
 
 def settled_average(wave, name, values, window=BLOCK_WINDOW):
@@ -163,7 +124,7 @@ def main(argv=None):
         doubler, core = run_blocks(env, vdd)
         pump = model.fit_pump(vdd, doubler, [run[:5] for run in core])
         tau = model.fit_tau(core[0][0], core[0][5])
-        v2_model, out_model = model.rails(pump, 1e-6 * ROW_LOAD)
+        _, out_model = model.rails(pump, 1e-6 * ROW_LOAD)
         out_pump, ripple_pump = run_pump(env, ROW_LOAD)
         error = model.error_pct(out_model, out_pump)
     except LedrailError as error:
@@ -180,14 +141,15 @@ def main(argv=None):
         "eff_model_pct": model.efficiency_pct(pump, 1e-6 * ROW_LOAD),
         "error_pct": error,
     })
-    with open(os.path.join(env["SIGNOFF_DIR"], "model.json"), "w") as handle:
-        json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "source": source,
-                   "pump": {"vdd": vdd, "doubler": vars(pump.doubler), "tripler": vars(pump.tripler),
-                            "refill": pump.refill, "logic": pump.logic},
-                   "tau": tau, "figures": figures}, handle, indent=1)
+    model.write_fit(os.path.join(env["SIGNOFF_DIR"], "model.json"), pump, tau,
+                    {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "source": source,
+                     "figures": figures})
     if args.records:
-        from ledrail import model_records
-        model_records.report(pump, tau, env["SIGNOFF_DIR"])
+        try:
+            model_records.report(pump, tau, env["SIGNOFF_DIR"])
+        except LedrailError as error:
+            print(f"ledrail.model: records: {error}", file=sys.stderr)
+            return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -31,14 +31,33 @@ MAIN = {
     "hi": ["vout_v", "ripple_mv", "eff_pct", "pin_mw", "qrev_fc_per_edge"],
 }
 
-LIMITS = {
-    ("hi", "vout_v"): (2.8, None),
-    ("hi", "ripple_mv"): (None, 40),
-    ("startup", "rise_us"): (None, 3),
-    ("phasegen", "shortest_running_ns"): (9.5, None),
-    ("phasegen", "overlap_running_ps"): (None, 50),
-    ("phasegen", "misses_running"): (None, 0),
-}
+# Limits of the sign-off rows that hold at every corner, by bench and figure. Rows narrowed to
+# named corners (typical-only figures such as efficiency) carry no limit at a crossing.
+ROW_FILES = ("signoff/ledrail.limits.toml", "signoff/ledrail.toml")
+
+
+def row_limits():
+    limits = {}
+    for path in ROW_FILES:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+        for row in rows:
+            if row.get("stretch") or "corners" in row:
+                continue
+            key = tuple(row["figure"].split(".", 1))
+            least, most = limits.get(key, (None, None))
+            if "min" in row:
+                least = row["min"] if least is None else max(least, row["min"])
+            if "max" in row:
+                most = row["max"] if most is None else min(most, row["max"])
+            limits[key] = (least, most)
+    return limits
+
+
+LIMITS = row_limits()
+
+MAIN_LIMITED = [(bench, figure) for bench, names in MAIN.items() for figure in names
+                if (bench, figure) in LIMITS]
 
 TITLES = {
     "phasegen": "Phase generator",
@@ -294,10 +313,12 @@ def write_doc(corners, runs, before, after, wall):
         "  the run folder. A figure that is not printed is reported as missing, never as zero.",
         f"- The whole sweep took {wall / 60:.0f} minutes of wall time.",
         "",
-        "The limits marked in the tables are those of the sign-off rows that the figures feed:",
-        "``hi.vout_v`` at least 2.8 V, ``hi.ripple_mv`` at most 40 mV, ``startup.rise_us`` at most",
-        "3 us, ``phasegen.shortest_running_ns`` at least 9.5 ns, ``phasegen.overlap_running_ps`` at",
-        "most 50 ps and ``phasegen.misses_running`` 0. The other figures carry no limit here.",
+        "The limits marked in the tables are those of the sign-off rows that the figures feed and that",
+        "hold at every corner, read from the sign-off configuration:",
+        "",
+        *[f"- ``{bench}.{figure}`` {limit_words(bench, figure)}" for bench, figure in MAIN_LIMITED],
+        "",
+        "The other figures carry no limit here.",
         "",
         "Corners",
         "-------",
@@ -336,10 +357,11 @@ def write_doc(corners, runs, before, after, wall):
         lines.append("")
     if not failed and not misses:
         lines += ["Every run gave its figures, and every figure with a limit meets it.", ""]
-    low = [run for run in runs if run["bench"] == "startup" and not run["faults"] and float(run["figures"]["final_v"]) < 2.8]
+    floor = LIMITS[("hi", "vout_v")][0]
+    low = [run for run in runs if run["bench"] == "startup" and not run["faults"] and float(run["figures"]["final_v"]) < floor]
     if low:
         lines += ["No row judges ``startup.final_v``, the output averaged over 3.6 to 4.0 us under 100 uA.",
-                  "It is below the 2.8 V of the output rows at these corners:", ""]
+                  f"It is below the {floor:g} V of the output rows at these corners:", ""]
         steady = {run["corner"]: run["figures"]["vout_v"] for run in runs if run["bench"] == "hi" and not run["faults"]}
         lines += [f"- ``{run['corner']}``: {run['figures']['final_v']} V" + (
                   f", where the ``hi`` run, started near its steady state, gives {steady[run['corner']]} V"

@@ -27,12 +27,6 @@ def read_json(path):
         raise LedrailError(f"cannot read {path}: {error}") from None
 
 
-def fitted_pump(path):
-    saved = read_json(path)["pump"]
-    return model.Pump(vdd=saved["vdd"], doubler=model.Stage(**saved["doubler"]),
-                      tripler=model.Stage(**saved["tripler"]), refill=saved["refill"], logic=saved["logic"])
-
-
 def output_against_load(points_path, model_pattern, png):
     points = read_json(points_path)
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
@@ -44,7 +38,7 @@ def output_against_load(points_path, model_pattern, png):
                 raise LedrailError(f"{points_path} has no {name} points at {corner}")
             loads, volts = zip(*measured)
             axis.plot(loads, volts, "o", color=COLOURS[corner], markersize=4, label=f"{corner}, transistors")
-            pump = fitted_pump(model_pattern.format(corner=corner))
+            pump, _ = model.read_fit(model_pattern.format(corner=corner))
             sweep = np.linspace(0, top, 61)
             axis.plot(sweep, [model.rails(pump, 1e-6 * load, slices)[1] for load in sweep], "-",
                       color=COLOURS[corner], linewidth=1, label=f"{corner}, model")

@@ -208,3 +208,28 @@ def test_core_source_from_the_netlist(tmp_path):
     assert core_source(str(extracted)) == "extracted"
     with pytest.raises(LedrailError, match="holds no core"):
         core_source(str(empty))
+
+
+# FITTED PUMP ON FILE
+
+def test_fit_written_and_read_back(tmp_path):
+    pump = pump_of(KNOWN["lossy"])
+    path = tmp_path / "model.json"
+    model.write_fit(path, pump, 1.5e-9, {"corner": "tt", "figures": {"error_pct": 0.2}})
+    again, tau = model.read_fit(path)
+    assert again == pump
+    assert tau == 1.5e-9
+    assert model.rails(again, 1e-4) == model.rails(pump, 1e-4)
+
+
+def test_fit_missing_or_garbled(tmp_path):
+    with pytest.raises(LedrailError, match="cannot read"):
+        model.read_fit(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"pump": {"vdd": 1.2')
+    with pytest.raises(LedrailError, match="cannot read"):
+        model.read_fit(garbled)
+    partial = tmp_path / "partial.json"
+    partial.write_text('{"pump": {"vdd": 1.2, "doubler": {"gain": 1}}, "tau": 1e-9}')
+    with pytest.raises(LedrailError, match="no fitted pump"):
+        model.read_fit(partial)
