@@ -35,7 +35,8 @@ PLATE_SETTLE = 20e-9
 REST_BAND = 10e-3
 OFF_SETTLED = 100e-9
 
-LOGIC_PREFIXES = ("xdut.xctrl.", "xdut.xpg.")
+# Device groups that the stress figures print apart; every other device is the pump's
+GROUPS = {"ctrl": "xdut.xctrl.", "phase": "xdut.xpg."}
 
 # Pumped n-wells whose p+ junctions carry the load while the pump is parked under it
 PARK_WELLS = {"out": ("out", "xdut.outc"), "v2": ("xdut.v2", "xdut.v2d")}
@@ -149,11 +150,21 @@ def startup(folder, figures):
     figures["rise_us"] = 1e6 * (arrivals[0] - t_enable)
 
 
+def group_ratios(report, groups=("pump", *GROUPS)):
+    """Worst ratio of each named device group in one stress report; a group with no device fails."""
+    worst = {}
+    for entry in report.devices:
+        group = next((name for name, prefix in GROUPS.items() if entry.device.name.startswith(prefix)), "pump")
+        worst[group] = max(worst.get(group, 0.0), entry.worst)
+    empty = [name for name in groups if name not in worst]
+    if empty:
+        raise LedrailError(f"no {' or '.join(empty)} devices among the {len(report.devices)} measured")
+    return {name: worst[name] / report.vdd for name in groups}
+
+
 def stress_run(folder, figures, bench):
     wave = rawfile.read(os.path.join(folder, "stress.raw"))
     devices = stress.load_devices(os.path.join(folder, "run.sp"))
-    pump = [device for device in devices if not device.name.startswith(LOGIC_PREFIXES)]
-    logic = [device for device in devices if device.name.startswith(LOGIC_PREFIXES)]
     vdd = applied_vdd()
     time = wave.time
     end = float(time[-1])
@@ -163,8 +174,8 @@ def stress_run(folder, figures, bench):
     for line in stress.table(whole, 40):
         print(line)
     figures["ratio"] = whole.ratio
-    figures["ratio_pump"] = stress.measure(wave, pump, vdd, begin, end).ratio
-    figures["ratio_logic"] = stress.measure(wave, logic, vdd, begin, end).ratio
+    for group, ratio in group_ratios(whole).items():
+        figures[f"ratio_{group}"] = ratio
     figures["junction_v"] = whole.junction_v
 
     # Forward bias from the first enable on, with the parked-under-load stretches apart
@@ -206,8 +217,9 @@ def stress_run(folder, figures, bench):
 
     if bench == "stress":
         for name, low, high in STRESS_WINDOWS:
-            figures[f"ratio_{name}"] = stress.measure(wave, devices, vdd, low, high).ratio
-            figures[f"ratio_pump_{name}"] = stress.measure(wave, pump, vdd, low, high).ratio
+            report = stress.measure(wave, devices, vdd, low, high)
+            figures[f"ratio_{name}"] = report.ratio
+            figures[f"ratio_pump_{name}"] = group_ratios(report, ["pump"])["pump"]
         _, low, high = next(window for window in STRESS_WINDOWS if window[0] == "startup")
         figures["flying_min_v"] = min(float(np.min(power.window(time, wave.vector(node), low, high)[1]))
                                       for node in FLYING_NODES)
@@ -262,12 +274,11 @@ def bleed_down(wave, devices, vdd):
             figures[f"{name}_rest_us"] = 1e6 * settled
 
     # Stress over the bleed-down
-    pump = [device for device in devices if not device.name.startswith(LOGIC_PREFIXES)]
     whole = stress.measure(wave, devices, vdd, fall, end)
     for line in stress.table(whole, 40):
         print(line)
     figures["ratio"] = whole.ratio
-    figures["ratio_pump"] = stress.measure(wave, pump, vdd, fall, end).ratio
+    figures["ratio_pump"] = group_ratios(whole, ["pump"])["pump"]
     figures["forward_v"] = whole.forward_v
     return figures, misses
 

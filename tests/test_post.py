@@ -1,0 +1,46 @@
+import pytest
+
+from ledrail import LedrailError
+from ledrail.post import group_ratios
+from ledrail.stress import Device, DeviceStress, StressReport
+
+VDD = 1.2
+
+
+def entry(name, worst):
+    device = Device(name, "nmos", "d", "g", "s", "0", "case")
+    return DeviceStress(device, worst, 0.0, 0.5 * worst, 0.0, 0.2 * worst, 0.0, 0.0, 0.0, 0.0, 0.0)
+
+
+def report(entries):
+    return StressReport(entries, VDD, 0.0, 1e-6)
+
+
+# DEVICE GROUPS
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_each_group_takes_its_own_worst(reverse):
+    entries = [entry("xdut.xctrl.xff.xm1", 1.56), entry("xdut.xctrl.xbuf.xm2", 1.2),
+               entry("xdut.xpg.xreq.xmpb", 1.44), entry("xdut.xpg.xg10.xmna", 0.6),
+               entry("xdut.xcore.xm1", 1.29), entry("xdut.xdis.xmp3", 0.9)]
+    if reverse:
+        entries.reverse()
+    ratios = group_ratios(report(entries))
+    assert ratios == pytest.approx({"pump": 1.29 / VDD, "ctrl": 1.56 / VDD, "phase": 1.44 / VDD}, rel=1e-12)
+
+
+def test_a_name_outside_the_prefixes_is_the_pump():
+    # xdut.xpgx is not inside xdut.xpg
+    ratios = group_ratios(report([entry("xdut.xpgx.xm", 1.5), entry("xdut.xpg.xm", 0.6), entry("xdut.xctrl.xm", 0.6)]))
+    assert ratios["pump"] == pytest.approx(1.25)
+    assert ratios["phase"] == pytest.approx(0.5)
+
+
+def test_a_group_without_devices_fails():
+    with pytest.raises(LedrailError, match="no phase devices"):
+        group_ratios(report([entry("xdut.xctrl.xm", 1.0), entry("xdut.xcore.xm", 1.0)]))
+
+
+def test_only_the_named_groups():
+    ratios = group_ratios(report([entry("xdut.xcore.xm", 1.32)]), ["pump"])
+    assert ratios == {"pump": pytest.approx(1.1)}
