@@ -7,7 +7,7 @@ SIMDIR := build/sim
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps tools ctrl ctrl-bench flow model layout stress-nets sim stress off load crossings test signoff check clean
+.PHONY: all deps tools ctrl ctrl-bench flow model layout stress-nets sim stress off kitcells load crossings test signoff check clean
 
 all: ctrl
 
@@ -97,6 +97,11 @@ off: tools deps ctrl stress-nets
 	  grep -v '^xdut\|^device ' build/off/$$corner/spec/off/*/post.log || { cat build/off/$$corner.log; status=1; }; \
 	done; \
 	exit $$status
+
+# KIT SEQUENTIAL CELLS ALONE
+# Each sequential cell of the routed control, clocked and cleared, at tt, slow and fast
+kitcells: tools deps ctrl
+	$(PYTHON) scripts/kitcells.py
 
 # OUTPUT AGAINST LOAD
 load: tools deps ctrl layout

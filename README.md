@@ -157,6 +157,7 @@ Both work on a fresh clone. The Makefile installs the Python packages that it ne
 | `make ctrl-bench` | runs the control's self-checking Icarus testbench and reset test (`tb/`) |
 | `make model CORNER=fast` | fits the behavioural model from block runs at one corner, holds it to the whole pump at 100 uA and prints its parameters and long records: load steps in both ranges, the ripple spectrum at 100 uA and the bleed-down after EN falls |
 | `make off` | runs the bleed-down to rest after EN falls, with the clock stopped, at tt, slow and fast, and prints the time for OUT and V2 to come within 10 mV of VDD and the stress during it |
+| `make kitcells` | runs each sequential kit cell of the routed control alone at tt, slow and fast, clocked at 50 MHz and cleared once with CLK high and once with CLK low, and prints its worst device ratio to VDD over the clock edges and over each clear, with the device, the time and the CPU time |
 | `make load` | runs the whole pump against load at every corner (0 to 150 uA high range, 0 to 40 uA low range) and writes `doc/load.rst` |
 | `make test` | runs the Python tests |
 | `make signoff` | runs `signoff run` whole on `signoff/core.toml` and `signoff/ledrail.toml` |
