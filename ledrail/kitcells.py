@@ -16,6 +16,7 @@ CLOCK_EDGES = 2
 DUT_PREFIX = "xdut."
 CLOCK_NET = "clk"
 CLEAR_NET = "rb"
+INPUTS = {"CLK": CLOCK_NET, "D": "d", "RESET_B": CLEAR_NET}
 
 
 # WINDOWS
@@ -77,6 +78,19 @@ def pick_windows(time, clock, clear, vdd):
     return windows
 
 
+def last_edge(time, traces, instant, vdd):
+    """The latest input edge at or before instant, as (label, time), from traces named by pin."""
+    found = []
+    for pin, values in traces.items():
+        for rising, word in ((True, "rise"), (False, "fall")):
+            found += [(float(edge), f"{pin} {word}") for edge in crossings(time, values, 0.5 * vdd, rising)
+                      if edge <= instant]
+    if not found:
+        raise LedrailError(f"no input edge before {instant * 1e9:.2f} ns")
+    edge, label = max(found)
+    return label, edge
+
+
 def worst_entry(report):
     """Device, quantity, value and time of the worst |Vgs|, |Vgd| or |Vds| in a report."""
     entry = report.worst_device
@@ -115,12 +129,15 @@ def analyse(folder):
     figures, lines = {}, []
     if not clear:
         lines.append("the cell has no clear pin, its clear windows are not measured")
+    stress.require_saved(wave, list(INPUTS.values()), "cell inputs")
+    inputs = {pin: wave.vector(net) for pin, net in INPUTS.items()}
     for name, start, stop, report in measure_windows(wave, devices, vdd, clear):
         device, quantity, value, instant = worst_entry(report)
+        label, edge = last_edge(wave.time, inputs, instant, vdd)
         figures[f"ratio_{name}"] = report.ratio
         figures[f"{name}_at_ns"] = 1e9 * instant
         lines.append(f"{name}: {device} |{quantity}| {value:.3f} V ({report.ratio:.3f} VDD) at {1e9 * instant:.2f} ns, "
-                     f"window {1e9 * start:.2f} to {1e9 * stop:.2f} ns")
+                     f"{1e9 * (instant - edge):.2f} ns after {label}, window {1e9 * start:.2f} to {1e9 * stop:.2f} ns")
     figures["devices"] = len(devices)
     return figures, lines
 

@@ -198,9 +198,10 @@ def simulate(cell, corner, clear):
             run["figures"] |= read_values(path)
             with open(path, errors="replace") as handle:
                 for line in handle:
-                    match = re.match(r"(clock|clear_high|clear_low): (\S+) \|(v\w\w)\| ", line)
+                    match = re.match(r"(clock|clear_high|clear_low): (\S+) \|(v\w\w)\| .*?, ([0-9.]+ ns after [A-Z_]+ \w+),",
+                                     line)
                     if match:
-                        run["devices"][match[1]] = f"{match[2]} {match[3]}"
+                        run["devices"][match[1]] = (f"{match[2]} {match[3]}", match[4])
     run["faults"] += verdict_faults(done, rf"kitcell {corner}[ :]", run["faults"])
 
     names = [name for name, _ in WINDOWS if clear or name == "clock"]
@@ -221,8 +222,9 @@ def row(run, clear):
             words.append("no clear pin")
             continue
         figures = run["figures"]
-        words.append(f"{float(figures[f'ratio_{name}']):.3f} {run['devices'][name]} "
-                     f"at {float(figures[f'{name}_at_ns']):.2f} ns")
+        device, after = run["devices"][name]
+        words.append(f"{float(figures[f'ratio_{name}']):.3f} {device} at {float(figures[f'{name}_at_ns']):.2f} ns "
+                     f"({after})")
     words.append(f"{float(run['figures']['cpu_s']):.1f}")
     return words
 
@@ -258,7 +260,8 @@ def main():
         futures = [pool.submit(simulate, name, corner, clears[name]) for name, corner in jobs]
         runs = [future.result() for future in futures]
 
-    header = ["cell", "corner", *(f"{words} (x VDD, device, time)" for _, words in WINDOWS), "cpu_s"]
+    header = ["cell", "corner", *(f"{words} (x VDD, device, time, last input edge)" for _, words in WINDOWS),
+              "cpu_s"]
     print(f"\nkit sequential cells alone, commit {state['commit']}"
           + (f" with {state['changed']} uncommitted paths" if state["changed"] else ""))
     for run in runs:

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from ledrail import LedrailError
-from ledrail.kitcells import measure_windows, pick_windows, worst_entry
+from ledrail.kitcells import last_edge, measure_windows, pick_windows, worst_entry
 from ledrail.stress import Device
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -152,3 +152,20 @@ def test_sequential_cells_and_their_loads():
     assert list(chosen) == ["sg13g2_dfrbpq_1"]
     assert chosen["sg13g2_dfrbpq_1"]["loads"] == {"Q": []}
     assert kitcells.load_lines(cells, "q", []) == ["Xq_load0 q_load0_y q vdd 0 sg13g2_inv_1"]
+
+
+# EDGE BEFORE THE WORST INSTANT
+
+def test_last_edge_names_the_input_that_moved_last():
+    inputs = {"CLK": clock_wave(), "D": ramp_wave([60e-9]), "RESET_B": clear_wave([(187e-9, 193e-9)])}
+    label, edge = last_edge(TIME, inputs, 60.5e-9, VDD)
+    assert label == "D rise" and near(edge, 60.05e-9)
+    label, edge = last_edge(TIME, inputs, 65.3e-9, VDD)
+    assert label == "CLK rise" and near(edge, 65.05e-9)
+    label, edge = last_edge(TIME, inputs, 187.4e-9, VDD)
+    assert label == "RESET_B fall" and near(edge, 187.05e-9)
+
+
+def test_no_edge_before_the_instant_fails():
+    with pytest.raises(LedrailError, match="no input edge"):
+        last_edge(TIME, {"CLK": clock_wave()}, 1e-9, VDD)
