@@ -10,6 +10,10 @@ from ledrail.pulses import crossings
 # Each window reaches this far past the clear or clock edges that bound it (s)
 MARGIN = 1e-9
 
+# An input edge whose VDD/2 crossing comes this soon after the worst instant still counts as its
+# cause, since the stress grows along the input's ramp (s)
+EDGE_SLACK = 0.1e-9
+
 # The clocked stretch must hold at least this many rising and falling clock edges
 CLOCK_EDGES = 2
 
@@ -79,12 +83,12 @@ def pick_windows(time, clock, clear, vdd):
 
 
 def last_edge(time, traces, instant, vdd):
-    """The latest input edge at or before instant, as (label, time), from traces named by pin."""
+    """The latest input edge up to EDGE_SLACK after instant, as (label, time), from traces named by pin."""
     found = []
     for pin, values in traces.items():
         for rising, word in ((True, "rise"), (False, "fall")):
             found += [(float(edge), f"{pin} {word}") for edge in crossings(time, values, 0.5 * vdd, rising)
-                      if edge <= instant]
+                      if edge <= instant + EDGE_SLACK]
     if not found:
         raise LedrailError(f"no input edge before {instant * 1e9:.2f} ns")
     edge, label = max(found)
@@ -137,7 +141,7 @@ def analyse(folder):
         figures[f"ratio_{name}"] = report.ratio
         figures[f"{name}_at_ns"] = 1e9 * instant
         lines.append(f"{name}: {device} |{quantity}| {value:.3f} V ({report.ratio:.3f} VDD) at {1e9 * instant:.2f} ns, "
-                     f"{1e9 * (instant - edge):.2f} ns after {label}, window {1e9 * start:.2f} to {1e9 * stop:.2f} ns")
+                     f"{1e9 * (instant - edge):+.2f} ns from {label}, window {1e9 * start:.2f} to {1e9 * stop:.2f} ns")
     figures["devices"] = len(devices)
     return figures, lines
 

@@ -198,7 +198,7 @@ def simulate(cell, corner, clear):
             run["figures"] |= read_values(path)
             with open(path, errors="replace") as handle:
                 for line in handle:
-                    match = re.match(r"(clock|clear_high|clear_low): (\S+) \|(v\w\w)\| .*?, ([0-9.]+ ns after [A-Z_]+ \w+),",
+                    match = re.match(r"(clock|clear_high|clear_low): (\S+) \|(v\w\w)\| .*?, ([-+][0-9.]+ ns from [A-Z_]+ \w+),",
                                      line)
                     if match:
                         run["devices"][match[1]] = (f"{match[2]} {match[3]}", match[4])

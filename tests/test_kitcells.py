@@ -162,6 +162,10 @@ def test_last_edge_names_the_input_that_moved_last():
     assert label == "D rise" and near(edge, 60.05e-9)
     label, edge = last_edge(TIME, inputs, 65.3e-9, VDD)
     assert label == "CLK rise" and near(edge, 65.05e-9)
+    label, edge = last_edge(TIME, inputs, 65.0e-9, VDD)
+    assert label == "CLK rise" and near(edge, 65.05e-9)
+    label, edge = last_edge(TIME, inputs, 64.9e-9, VDD)
+    assert label == "D rise" and near(edge, 60.05e-9)
     label, edge = last_edge(TIME, inputs, 187.4e-9, VDD)
     assert label == "RESET_B fall" and near(edge, 187.05e-9)
 
