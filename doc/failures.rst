@@ -99,6 +99,53 @@ Three attempts on the stress row, each with the run that measured it:
 3. Phase generator stack order and hold buffer (sign-off run of commit 3f96648): 1.33 VDD at
    tt, 1.42 at slow and 1.24 at fast, set by the kit flip-flop at every corner.
 
+The kit's sequential cells alone. To see whether a control built from the kit's cells can meet
+the row at all, we ran the control's only sequential cell, sg13g2_dfrbpq_1, alone at tt, slow
+and fast (``make kitcells`` on commit 3362b3f). The testbench (``benches/kitcell.sp``) clocks it
+at 50 MHz through 100 ohm with 100 ps edges and toggles D halfway through CLK low, so that the
+cell stores both values. Q carries the five kit gate inputs that ``rest_count[1]`` drives in the
+control. RESET_B, also through 100 ohm with 100 ps edges, clears the cell once with CLK high and
+once with CLK low. The stress monitor reads the cell's 32 devices over the clocked stretch (CLK
+and D edges, 4 to 186 ns) and over each clear, from 1 ns before RESET_B falls to 1 ns after it
+rises. Each figure is the worst \|Vgs\|, \|Vgd\| or \|Vds\| over VDD, with the device and the input
+edge just before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clocked stretch
+     - Clear, CLK high
+     - Clear, CLK low
+   * - tt, 1.2 V
+     - 1.172, XN5 \|Vds\| after a D fall
+     - 1.165, XP11 \|Vds\| after RESET_B falls
+     - 1.331, XN5 \|Vds\| after RESET_B falls
+   * - slow, 1.08 V
+     - 1.207, XN5 \|Vds\| at a CLK rise
+     - 1.196, XP11 \|Vds\| at the RESET_B rise
+     - 1.419, XN5 \|Vds\| after RESET_B falls
+   * - fast, 1.32 V
+     - 1.116, XN5 \|Vds\| after a D fall
+     - 1.088, XP11 \|Vds\| after RESET_B falls
+     - 1.236, XN5 \|Vds\| after RESET_B falls
+
+Each run took 6 to 8 s of CPU time. The cell alone exceeds 1.1 VDD at every corner while it is
+only clocked, with no clear at all. The master's stack node between XN5 and XN6 is pumped to
+-0.21 V at tt, and the PMOS stack node between XP10 and XP11 to 1.41 V. A clear with CLK low
+pumps the same NMOS stack to -0.46 V at tt and gives 1.331, 1.419 and 1.236 VDD at tt, slow and
+fast. The whole pump in CI run 7 gave 1.319, 1.412 and 1.204 VDD, 0.01 to 0.03 VDD less, so the
+row's worst comes from the cell itself and not from the way the control drives it. Only the
+clear with CLK high at fast stays under 1.1.
+
+The same testbench on the kit's other registers and latches, each output loaded by one inverter
+(``python3 scripts/kitcells.py --cell NAME`` for sg13g2_dfrbp_1, dfrbpq_2, sdfrbpq_1, sdfbbp_1,
+dlhrq_1, dllrq_1 and dlhq_1, on the same commit), gave 1.150 to 1.182 VDD over the clocked
+stretch at tt, 1.194 to 1.219 at slow and 1.096 to 1.117 at fast. Every one of them exceeds
+1.1 VDD at tt and slow while only clocked, and dlhq_1 has no clear pin, so only its clocked
+stretch was read. A control built from the kit's sequential cells therefore cannot meet the
+row, whatever its logic, with input edges like these. Slower input edges were not tried.
+
 The row stays unmet and pending until the rest of the specification is built.
 
 Discharge gate latches thrown past their rails
