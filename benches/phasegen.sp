@@ -572,4 +572,5 @@ foreach group control start hold release stop
   echo misses_{$group} = $&x
   let k = k + 1
 end
+rusage time
 .endc

@@ -1,15 +1,21 @@
 * Restart testbench body, included by the restart decks with their own parameters:
 * range, iload (uA), ten (EN falls, s), tlow (EN low, s)
+* The 200 ns decks stop at 2 us, about 1.1 us after the release and 0.5 us past the end of the
+* soft-start ramp at slow. Run to 2.8 us, every worst figure of restart_p1 at fast and of
+* restart_load_p1 at slow fell before 1 us.
 .include ../spice/core.sp
 .include ../spice/ledrail.sp
 .include fixture.sp
 .include ../build/stress/nets.save
 .save v(out) v(vdd)
 
-* CLK high from 5 ns in every 20 ns period, so EN falls inside P1 at 10 ns and inside P2 at 0 ns
+* CLK high from 5 ns in every 20 ns period, so EN falls inside P1 at 10 ns and inside P2 at 0 ns.
+* A park of 1 us or more stops CLK from 0.29 us after EN falls until 0.21 us before EN rises,
+* both inside a low phase, so no edge is cut. While EN is low the clock moves only the control and
+* the phase generator's clock paths, and a stopped clock lets the solver take its longest steps.
 Vsup vdd 0 {vdd}
 Vph phase 0 pulse(0 1 5n 100p 100p 9.9n 20n)
-Bclk clks 0 V=v(vdd)*v(phase)
+Bclk clks 0 V=v(vdd)*v(phase)*(1 - (tlow >= 1u)*(time > ten + 0.29u)*(time < ten + tlow - 0.21u))
 Ven ens 0 pwl(0 {vdd} {ten} {vdd} {ten + 0.1n} 0 {ten + tlow} 0 {ten + tlow + 0.1n} {vdd})
 Vrng rngs 0 {vdd*range}
 Vset iset 0 {iload}

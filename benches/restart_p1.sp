@@ -5,7 +5,7 @@ ledrail restart, EN low for 200 ns from inside P1, high range, no load
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
-tran 0.1n 2.8u 0 0.5n
+tran 0.1n 2.0u 0 0.5n
 write stress.raw
 rusage time
 .endc

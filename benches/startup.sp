@@ -17,7 +17,7 @@ Vset iset 0 {iload}
 set num_threads=1
 option reltol=1e-4 method=gear
 save v(out) v(en)
-tran 0.1n 4u
+tran 0.1n 3u 0 0.5n
 write startup.raw
 rusage time
 .endc

@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+import time
 
 import klayout.db as kdb
 
@@ -253,6 +254,7 @@ def main(argv=None):
     for name, value in figures.items():
         text = f"{value:.3f}" if isinstance(value, float) else str(value)
         print(f"{name} = {text}")
+    print(f"cpu_s = {time.process_time():.2f}")
     return 0
 
 

@@ -1,4 +1,5 @@
 import argparse
+import glob
 import os
 import re
 import sys
@@ -7,6 +8,7 @@ import numpy as np
 
 from ledrail import LedrailError, model, model_records, power, ripple
 from ledrail.blockrun import BENCHES, environment, simulate
+from ledrail.post import cpu_seconds
 
 # Loads of the block runs (uA), either side of the 100 uA that the row is judged at
 DOUBLER_LOADS = (50, 150)
@@ -150,6 +152,12 @@ def main(argv=None):
         except LedrailError as error:
             print(f"ledrail.model: records: {error}", file=sys.stderr)
             return 1
+    logs = glob.glob(os.path.join(env["SIGNOFF_DIR"], "*", "run.log"))
+    try:
+        figures["cpu_s"] = sum(cpu_seconds(log) for log in logs)
+    except LedrailError as error:
+        print(f"ledrail.model: {error}", file=sys.stderr)
+        return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

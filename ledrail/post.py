@@ -9,7 +9,8 @@ from ledrail import LedrailError, events, parse_number, power, pulses, rawfile, 
 
 PERIOD = 20e-9
 STEADY_WINDOW = (0.6e-6, 1.0e-6)   # after the initial state has settled
-STARTUP_FINAL = (3.6e-6, 4.0e-6)   # the value the start-up rises towards
+STARTUP_FINAL = (2.6e-6, 3.0e-6)   # the value the start-up rises towards
+STARTUP_SETTLED = 2e-3             # the two halves of that window agree within this (V)
 
 # Windows of the start-up and range deck, benches/stress.sp (s)
 STRESS_WINDOWS = [
@@ -17,7 +18,7 @@ STRESS_WINDOWS = [
     ("startup", 0.0, 2.4e-6),
     ("steady", 2.0e-6, 2.4e-6),
     ("range", 2.4e-6, 4.0e-6),
-    ("powerdown", 4.4e-6, 5.4e-6),
+    ("powerdown", 4.4e-6, 5.0e-6),
 ]
 
 # The restart decks start from an initial state near the high-range steady state and
@@ -137,6 +138,13 @@ def startup(folder, figures):
     enable = wave.vector("en")
 
     final = power.average(time, vout, *STARTUP_FINAL)
+    start, stop = STARTUP_FINAL
+    middle = 0.5 * (start + stop)
+    drift = power.average(time, vout, middle, stop) - power.average(time, vout, start, middle)
+    figures["final_drift_mv"] = 1e3 * drift
+    if abs(drift) > STARTUP_SETTLED:
+        raise LedrailError(f"OUT moves {1e3 * drift:+.1f} mV across {1e6 * start:g} to {1e6 * stop:g} us, "
+                           "so its final value has not settled")
     rises = pulses.crossings(time, enable, 0.5 * applied_vdd(), True)
     if rises.size != 1:
         raise LedrailError(f"EN crosses VDD/2 upwards {rises.size} times, the deck raises it once")
@@ -294,7 +302,11 @@ def off(folder, figures):
 STRESS_BENCHES = ("stress", "restart_p1", "restart_p2", "restart_load_p1", "restart_load_p2",
                   "restart_lo", "restart_bleed", "park_load")
 
-BENCHES = {"hi": steady, "lo": steady, "startup": startup, "off": off}
+def cpu_only(folder, figures):
+    """A deck that prints its own figures; the post step adds the device count and the CPU time."""
+
+
+BENCHES = {"hi": steady, "lo": steady, "startup": startup, "off": off, "phasegen": cpu_only}
 BENCHES.update({name: functools.partial(stress_run, bench=name) for name in STRESS_BENCHES})
 
 

@@ -55,3 +55,9 @@ echo "$checks"
 grep -E '^outputs sampled: ' "$run_dir/reset.log" || fail "reset.log does not say how many outputs were sampled"
 echo "failures = $failures"
 echo "reset_unknowns = $unknowns"
+
+# CPU TIME
+# The second line of the shell's times holds the CPU time of the compiler and simulator runs
+times > "$run_dir/times.txt"
+tail -n 1 "$run_dir/times.txt" | awk '{ total = 0; for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] }
+  printf "cpu_s = %.2f\n", total }'

@@ -137,3 +137,4 @@ awk -v a="${setup[slow]}" -v b="${setup[fast]}" -v c="${hold[slow]}" -v d="${hol
   printf "hold_slack_ns = %.3f\n", (c < d ? c : d)
   printf "route_violations = %d\n", drc + ant
 }'
+echo "cpu_s = $cpu"
