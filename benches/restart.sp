@@ -1,8 +1,9 @@
 * Restart testbench body, included by the restart decks with their own parameters:
 * range, iload (uA), ten (EN falls, s), tlow (EN low, s)
-* The 200 ns decks stop at 2 us, about 1.1 us after the release and 0.5 us past the end of the
-* soft-start ramp at slow. Run to 2.8 us, every worst figure of restart_p1 at fast and of
-* restart_load_p1 at slow fell before 1 us.
+* EN falls 0.31 us (P1) or 0.32 us (P2) into the run, and the 200 ns decks stop 1.1 us after
+* the release, 0.5 us past the end of the soft-start ramp at slow. Run on to 2.3 us after the
+* release, every worst figure of restart_p1 at fast and of restart_load_p1 at slow came before
+* 0.1 us after the release.
 .include ../spice/core.sp
 .include ../spice/ledrail.sp
 .include fixture.sp
@@ -20,5 +21,5 @@ Ven ens 0 pwl(0 {vdd} {ten} {vdd} {ten + 0.1n} 0 {ten + tlow} 0 {ten + tlow + 0.
 Vrng rngs 0 {vdd*range}
 Vset iset 0 {iload}
 
-* Starts from the high-range state at 100 uA and settles to its own load by the time EN falls
+* Starts from the high-range state at 100 uA and moves towards its own load's level until EN falls
 .include steady.ic

@@ -6,16 +6,16 @@ ledrail restart, EN raised while the rails return to rest, into the low range
 .save v(out) v(vdd)
 
 * SEQUENCE (us)
-*  0.52   EN low inside P2 at no load, high range
-*  0.6    RNG low, CLK stopped until 0.8
-*  0.82   EN raised while the rails are still returning
-*  2.0    RNG high, about 0.4 us after the ramp has finished at slow
+*  0.32   EN low inside P2 at no load, high range
+*  0.4    RNG low, CLK stopped until 0.6
+*  0.62   EN raised while the rails are still returning
+*  1.8    RNG high, after the ramp has finished
 Vsup vdd 0 {vdd}
 Vph phase 0 pulse(0 1 5n 100p 100p 9.9n 20n)
-Vgate cgate 0 pwl(0 1 0.6u 1 0.6001u 0 0.8u 0 0.8001u 1)
+Vgate cgate 0 pwl(0 1 0.4u 1 0.4001u 0 0.6u 0 0.6001u 1)
 Bclk clks 0 V=v(vdd)*v(phase)*v(cgate)
-Ven ens 0 pwl(0 {vdd} 0.52u {vdd} 0.5201u 0 0.82u 0 0.8201u {vdd})
-Vrng rngs 0 pwl(0 {vdd} 0.6u {vdd} 0.6001u 0 2.0u 0 2.0001u {vdd})
+Ven ens 0 pwl(0 {vdd} 0.32u {vdd} 0.3201u 0 0.62u 0 0.6201u {vdd})
+Vrng rngs 0 pwl(0 {vdd} 0.4u {vdd} 0.4001u 0 1.8u 0 1.8001u {vdd})
 Vset iset 0 0
 
 .param range=1
@@ -24,9 +24,9 @@ Vset iset 0 0
 .control
 set num_threads=1
 * Behind the routed control this run stopped at fast on a timestep too small at the clock input
-* at 1.82 us; a 1 Tohm shunt on every node lets it through and loads no node measurably
+* at 1.82 us (EN then rose at 0.82 us); a 1 Tohm shunt on every node lets it through and loads no node measurably
 option reltol=1e-4 method=gear rshunt=1e12
-tran 0.1n 2.6u 0 0.5n
+tran 0.1n 2.4u 0 0.5n
 write stress.raw
 rusage time
 .endc

@@ -16,7 +16,7 @@ CORE_LOADS = (50, 150)
 ROW_LOAD = 100
 
 BLOCK_WINDOW = (0.4e-6, 0.8e-6)
-PUMP_WINDOW = (0.6e-6, 1.0e-6)
+PUMP_WINDOW = (0.3e-6, 0.7e-6)
 PERIOD = 20e-9
 
 # A block run whose two halves of the window differ by more than this has not settled (V)
@@ -42,13 +42,10 @@ def core_source(netlist):
 
 
 def settled_average(wave, name, values, window=BLOCK_WINDOW):
-    start, stop = window
-    middle = 0.5 * (start + stop)
-    first = power.average(wave.time, values, start, middle)
-    second = power.average(wave.time, values, middle, stop)
-    if abs(first - second) > SETTLED_V:
-        raise LedrailError(f"{wave.path}: {name} moves {1e3 * (second - first):+.1f} mV across the window, not settled")
-    return power.average(wave.time, values, start, stop)
+    moved = power.drift(wave.time, values, *window)
+    if abs(moved) > SETTLED_V:
+        raise LedrailError(f"{wave.path}: {name} moves {1e3 * moved:+.1f} mV across the window, not settled")
+    return power.average(wave.time, values, *window)
 
 
 def branch(wave, node):

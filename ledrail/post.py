@@ -8,9 +8,9 @@ import numpy as np
 from ledrail import LedrailError, events, parse_number, power, pulses, rawfile, ripple, stress
 
 PERIOD = 20e-9
-STEADY_WINDOW = (0.6e-6, 1.0e-6)   # after the initial state has settled
+STEADY_WINDOW = (0.3e-6, 0.7e-6)   # after the initial state has settled
+SETTLED_V = 1e-3                    # the two halves of a judged window agree within this (V)
 STARTUP_FINAL = (2.6e-6, 3.0e-6)   # the value the start-up rises towards
-STARTUP_SETTLED = 2e-3             # the two halves of that window agree within this (V)
 
 # Windows of the start-up and range deck, benches/stress.sp (s)
 STRESS_WINDOWS = [
@@ -23,7 +23,7 @@ STRESS_WINDOWS = [
 
 # The restart decks start from an initial state near the high-range steady state and
 # are judged once it has settled, well before EN first falls (s)
-RESTART_SETTLED = 0.4e-6
+RESTART_SETTLED = 0.2e-6
 
 # EN held low this long under load is the parked-under-load case, judged apart
 PARK_MIN = 1e-6
@@ -111,6 +111,7 @@ def steady(folder, figures):
 
     vout = wave.vector("out")
     figures["vout_v"] = power.average(time, vout, start, stop)
+    figures["drift_mv"] = 1e3 * power.drift(time, vout, start, stop)
     figures["ripple_mv"] = 1e3 * ripple.peak_to_peak(time, vout, PERIOD, start, stop)
 
     p_in = power.average(time, -wave.vector("vdd") * wave.vector("i(vsup)"), start, stop)
@@ -129,6 +130,15 @@ def steady(folder, figures):
         if name in ("logic", "drivers", "cells", "bleeder"):
             figures[f"idd_{name}_ua"] = 1e6 * power.average(time, current, start, stop)
     figures["qrev_fc_per_edge"] = 1e15 * reverse / edges
+    return unsettled(figures["drift_mv"], start, stop)
+
+
+def unsettled(drift_mv, start, stop):
+    """The miss of a judged window whose halves differ by more than SETTLED_V, if they do."""
+    if abs(drift_mv) > 1e3 * SETTLED_V:
+        return [f"OUT moves {drift_mv:+.2f} mV between the halves of {1e6 * start:g} to {1e6 * stop:g} us, "
+                f"more than {1e3 * SETTLED_V:g} mV, so it has not settled"]
+    return []
 
 
 def startup(folder, figures):
@@ -138,13 +148,7 @@ def startup(folder, figures):
     enable = wave.vector("en")
 
     final = power.average(time, vout, *STARTUP_FINAL)
-    start, stop = STARTUP_FINAL
-    middle = 0.5 * (start + stop)
-    drift = power.average(time, vout, middle, stop) - power.average(time, vout, start, middle)
-    figures["final_drift_mv"] = 1e3 * drift
-    if abs(drift) > STARTUP_SETTLED:
-        raise LedrailError(f"OUT moves {1e3 * drift:+.1f} mV across {1e6 * start:g} to {1e6 * stop:g} us, "
-                           "so its final value has not settled")
+    figures["final_drift_mv"] = 1e3 * power.drift(time, vout, *STARTUP_FINAL)
     rises = pulses.crossings(time, enable, 0.5 * applied_vdd(), True)
     if rises.size != 1:
         raise LedrailError(f"EN crosses VDD/2 upwards {rises.size} times, the deck raises it once")
@@ -156,6 +160,7 @@ def startup(folder, figures):
         raise LedrailError(f"OUT never reaches 90% of its final {final:.3f} V")
     figures["final_v"] = final
     figures["rise_us"] = 1e6 * (arrivals[0] - t_enable)
+    return unsettled(figures["final_drift_mv"], *STARTUP_FINAL)
 
 
 def group_ratios(report, groups=("pump", *GROUPS)):

@@ -48,6 +48,12 @@ def average(time, y, start, stop):
     return integral(clipped_time, clipped_values) / (clipped_time[-1] - clipped_time[0])
 
 
+def drift(time, y, start, stop):
+    """Mean over the second half of [start, stop] less the mean over the first half."""
+    middle = 0.5 * (start + stop)
+    return average(time, y, middle, stop) - average(time, y, start, middle)
+
+
 def efficiency_pct(p_out, p_in):
     if not p_in > 0:
         raise LedrailError(f"input power must be positive, got {p_in:g} W (check the supply current sign)")

@@ -16,9 +16,10 @@ def run_bench(rtl, folder):
 
 
 def figures(stdout):
-    lines = stdout.splitlines()[-2:]
-    assert [line.split(" = ")[0] for line in lines] == ["failures", "reset_unknowns"]
-    return [int(line.split(" = ")[1]) for line in lines]
+    lines = stdout.splitlines()[-3:]
+    assert [line.split(" = ")[0] for line in lines] == ["failures", "reset_unknowns", "cpu_s"]
+    assert float(lines[2].split(" = ")[1]) >= 0
+    return [int(line.split(" = ")[1]) for line in lines[:2]]
 
 
 def test_clean_rtl_passes(tmp_path):

@@ -1,7 +1,7 @@
 import pytest
 
 from ledrail import LedrailError
-from ledrail.post import group_ratios
+from ledrail.post import group_ratios, unsettled
 from ledrail.stress import Device, DeviceStress, StressReport
 
 VDD = 1.2
@@ -44,3 +44,17 @@ def test_a_group_without_devices_fails():
 def test_only_the_named_groups():
     ratios = group_ratios(report([entry("xdut.xcore.xm", 1.32)]), ["pump"])
     assert ratios == {"pump": pytest.approx(1.1)}
+
+
+# SETTLED WINDOWS
+
+@pytest.mark.parametrize("drift_mv", [0.0, 0.99, -0.99])
+def test_a_window_within_a_millivolt_has_settled(drift_mv):
+    assert unsettled(drift_mv, 0.3e-6, 0.7e-6) == []
+
+
+@pytest.mark.parametrize("drift_mv", [1.01, -1.01, 4.9])
+def test_a_window_that_moves_more_is_a_miss(drift_mv):
+    misses = unsettled(drift_mv, 0.3e-6, 0.7e-6)
+    assert len(misses) == 1
+    assert "0.3 to 0.7 us" in misses[0] and "not settled" in misses[0]

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from ledrail import LedrailError
-from ledrail.power import average, efficiency_pct, negative_charge
+from ledrail.power import average, drift, efficiency_pct, negative_charge
 
 
 def test_average_of_ramp_with_interpolated_ends():
@@ -71,3 +71,17 @@ def test_window_errors():
         negative_charge(time, y, -1, 2)
     with pytest.raises(LedrailError, match="at least 2 are needed"):
         average(time[:1], y[:1], 0, 1)
+
+
+def test_drift_of_a_ramp_is_half_the_window_times_its_slope():
+    time = np.linspace(0, 1e-6, 1001)
+    rising = 3.0 + 2e3 * time            # 2 mV per us
+    assert drift(time, rising, 0.2e-6, 0.6e-6) == pytest.approx(0.4e-3, rel=1e-9)
+    assert drift(time, rising[::-1], 0.2e-6, 0.6e-6) == pytest.approx(-0.4e-3, rel=1e-9)
+    assert drift(time, np.full_like(time, 3.0), 0.2e-6, 0.6e-6) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_drift_outside_the_data_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(LedrailError, match="outside the data"):
+        drift(time, time, 0.5e-6, 1.5e-6)
