@@ -5,8 +5,8 @@ ledrail restart, EN held low for 2 us under 100 uA, then raised
 
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
-tran 0.1n 3.6u 0 0.5n
+option reltol=1e-4 method=gear klu
+tran 0.1n 3.3u 0 0.5n
 write stress.raw
 rusage time
 .endc

@@ -1,9 +1,9 @@
 * Restart testbench body, included by the restart decks with their own parameters:
 * range, iload (uA), ten (EN falls, s), tlow (EN low, s)
-* EN falls 0.31 us (P1) or 0.32 us (P2) into the run, and the 200 ns decks stop 1.1 us after
-* the release, 0.5 us past the end of the soft-start ramp at slow. Run on to 2.3 us after the
-* release, every worst figure of restart_p1 at fast and of restart_load_p1 at slow came before
-* 0.1 us after the release.
+* EN falls 0.31 us (P1) or 0.32 us (P2) into the run, and each deck stops about 0.8 us after
+* the release, 0.25 us past the soft start's DONE at slow. Run on to 2.3 us after the release,
+* every worst figure of restart_p1 at fast and of restart_load_p1 at slow came before 0.1 us
+* after the release.
 .include ../spice/core.sp
 .include ../spice/ledrail.sp
 .include fixture.sp

@@ -15,7 +15,7 @@ Vset iset 0 {iload}
 
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
+option reltol=1e-4 method=gear klu
 save v(out) v(en)
 tran 0.1n 3u 0 0.5n
 write startup.raw

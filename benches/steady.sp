@@ -12,7 +12,7 @@ Vset iset 0 {iload}
 
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
+option reltol=1e-4 method=gear klu
 save v(out) v(vdd) i(vsup) i(vld) v(xdut.vddl) v(xdut.vddd) v(xdut.vddc) v(xdut.vddb)
 + v(xdut.v2d) v(xdut.v2) v(xdut.outc)
 tran 0.1n 0.7u

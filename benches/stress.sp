@@ -27,7 +27,7 @@ Vset iset 0 pwl(0 100 3.1u 100 3.11u 20 4.0u 20 4.01u 0)
 
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
+option reltol=1e-4 method=gear klu
 tran 0.1n 5.0u 0 0.5n
 write stress.raw
 rusage time

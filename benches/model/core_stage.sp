@@ -33,7 +33,7 @@ RWO outc out 0.5
 set num_threads=1
 * The core run stopped at fast on a timestep too small at the clock input in its first cycles;
 * a 1 Tohm shunt on every node lets it through and loads no node measurably
-option reltol=1e-4 method=gear rshunt=1e12
+option reltol=1e-4 method=gear rshunt=1e12 klu
 save v(out) v(vdd) v(vddl) v(vddd) i(vv2)
 tran 0.1n 0.8u
 write block.raw

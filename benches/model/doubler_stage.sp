@@ -49,7 +49,7 @@ RWV v2d v2 0.5
 set num_threads=1
 * The same 1 Tohm shunt on every node as in the core's run, which stopped at fast on a timestep
 * too small at the clock input without it
-option reltol=1e-4 method=gear rshunt=1e12
+option reltol=1e-4 method=gear rshunt=1e12 klu
 save v(v2) v(vdd) v(vddl) v(vddd) v(vddc)
 tran 0.1n 0.8u
 write block.raw
