@@ -1,9 +1,10 @@
 * Restart testbench body, included by the restart decks with their own parameters:
 * range, iload (uA), ten (EN falls, s), tlow (EN low, s)
-* EN falls 0.31 us (P1) or 0.32 us (P2) into the run, and each deck stops about 0.8 us after
-* the release, 0.25 us past the soft start's DONE at slow. Run on to 2.3 us after the release,
-* every worst figure of restart_p1 at fast and of restart_load_p1 at slow came before 0.1 us
-* after the release.
+* EN falls 0.31 us (P1) or 0.32 us (P2) into the run. The high-range decks stop about 0.8 us
+* after the release, where DONE changes nothing; run on to 2.3 us after the release, every
+* worst figure of restart_p1 at fast and of restart_load_p1 at slow came before 0.1 us after
+* the release. restart_lo runs on to 2 us, past DONE (1.58 us at tt, 1.53 us at fast) and
+* slice 1's entry into its hold.
 .include ../spice/core.sp
 .include ../spice/ledrail.sp
 .include fixture.sp

@@ -9,13 +9,13 @@ ledrail restart, EN raised while the rails return to rest, into the low range
 *  0.32   EN low inside P2 at no load, high range
 *  0.4    RNG low, CLK stopped until 0.6
 *  0.62   EN raised while the rails are still returning
-*  1.6    RNG high, about 0.25 us after the soft start's DONE at slow
+*  1.9    RNG high, at least 0.23 us after the soft start's DONE (1.58 to 1.67 us at the three corners)
 Vsup vdd 0 {vdd}
 Vph phase 0 pulse(0 1 5n 100p 100p 9.9n 20n)
 Vgate cgate 0 pwl(0 1 0.4u 1 0.4001u 0 0.6u 0 0.6001u 1)
 Bclk clks 0 V=v(vdd)*v(phase)*v(cgate)
 Ven ens 0 pwl(0 {vdd} 0.32u {vdd} 0.3201u 0 0.62u 0 0.6201u {vdd})
-Vrng rngs 0 pwl(0 {vdd} 0.4u {vdd} 0.4001u 0 1.6u 0 1.6001u {vdd})
+Vrng rngs 0 pwl(0 {vdd} 0.4u {vdd} 0.4001u 0 1.9u 0 1.9001u {vdd})
 Vset iset 0 0
 
 .param range=1
@@ -26,7 +26,7 @@ set num_threads=1
 * Behind the routed control this run stopped at fast on a timestep too small at the clock input
 * at 1.82 us (EN then rose at 0.82 us); a 1 Tohm shunt on every node lets it through and loads no node measurably
 option reltol=1e-4 method=gear rshunt=1e12 klu
-tran 0.1n 2.2u 0 0.5n
+tran 0.1n 2.5u 0 0.5n
 write stress.raw
 rusage time
 .endc
