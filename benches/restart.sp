@@ -1,7 +1,7 @@
 * Restart testbench body, included by the restart decks with their own parameters:
 * range, iload (uA), ten (EN falls, s), tlow (EN low, s)
 * EN falls 0.31 us (P1) or 0.32 us (P2) into the run. The high-range decks stop about 0.8 us
-* after the release, where DONE changes nothing; run on to 2.3 us after the release, every
+* after the release, where DONE changes nothing; run on to 1.9 us after the release, every
 * worst figure of restart_p1 at fast and of restart_load_p1 at slow came before 0.1 us after
 * the release. restart_lo runs on to 2 us, past DONE (1.58 us at tt, 1.53 us at fast) and
 * slice 1's entry into its hold.
