@@ -19,7 +19,8 @@ from ledrail.post import STEADY_WINDOW  # noqa: E402
 CONFIG = "signoff/ledrail.toml"
 LIMITS = "signoff/ledrail.limits.toml"
 
-# The low range has not settled by 0.6 us, so its bench is run on to 2 us from a deck written here
+# The low range's initial state is fitted at 20 uA only, so at other loads it has not settled by the
+# bench's window, and its bench is run on to 2 us from a deck written here
 LONG_CONFIG = "benches/load.toml"
 LONG_DECK = "build/load/lo_long.sp"
 LONG_STOP_US = 2.0
@@ -158,16 +159,17 @@ def write_doc(points, before, after, wall):
         f"point whose current differs from the one asked for by more than {LOAD_UA:g} uA counts as failed.",
         "",
         "The high range runs the ``hi`` bench of ``signoff/ledrail.toml``, and its figures are those of",
-        "the post step over the bench's steady window of 0.6 to 1.0 us. The low range has not settled",
-        f"by then, so it runs ``lo_long`` of ``{LONG_CONFIG}``, the ``lo`` bench run on to",
+        f"the post step over the bench's steady window of {STEADY_WINDOW[0] * 1e6:g} to {STEADY_WINDOW[1] * 1e6:g} us. The low range's",
+        "initial state is fitted at 20 uA only, so at other loads it has not settled by then, and it",
+        f"runs ``lo_long`` of ``{LONG_CONFIG}``, the ``lo`` bench run on to",
         f"{LONG_STOP_US:g} us from a deck that the sweep writes (``{LONG_DECK}``), and its figures are those",
         f"of the same post step over {LONG_WINDOW[0] * 1e6:g} to {LONG_WINDOW[1] * 1e6:g} us. Each run starts from the initial state of",
         "``benches/steady.ic``, near the steady state at full load.",
         "",
         "The column ``Drift`` is the mean of OUT over the second half of the judged window less its mean",
         f"over the first half, and a point whose drift exceeds {SETTLED_MV:g} mV counts as failed, since its",
-        "output would not have settled. For the low range, ``Drift at 1 us`` gives the same over 0.6 to",
-        "1.0 us. At no load the output power, and so the efficiency, is zero.",
+        "output would not have settled. For the low range, ``Drift at sign-off`` gives the same over",
+        f"{STEADY_WINDOW[0] * 1e6:g} to {STEADY_WINDOW[1] * 1e6:g} us. At no load the output power, and so the efficiency, is zero.",
         "",
         f"The sweep ran {len(points)} simulations, at most {WORKERS} at a time, in {wall / 60:.0f} minutes of wall time.",
         "",
@@ -183,7 +185,7 @@ def write_doc(points, before, after, wall):
         lines += [title, "-" * len(title), ""]
         header = ["Corner", "VDD (V)", "Load (uA)", "Vout (V)", "Ripple (mV)", "Efficiency (%)", "Supply (mW)", "Drift (mV)"]
         names = ["drift_mv"] + (["drift_sign_off_mv"] if bench == "lo" else [])
-        header += ["Drift at 1 us (mV)"] if bench == "lo" else []
+        header += ["Drift at sign-off (mV)"] if bench == "lo" else []
         rows = []
         for point in (point for point in points if point["range"] == bench):
             values = (["failed"] * (4 + len(names)) if point["faults"] else
