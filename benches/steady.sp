@@ -15,7 +15,7 @@ set num_threads=1
 option reltol=1e-4 method=gear klu
 save v(out) v(vdd) i(vsup) i(vld) v(xdut.vddl) v(xdut.vddd) v(xdut.vddc) v(xdut.vddb)
 + v(xdut.v2d) v(xdut.v2) v(xdut.outc)
-tran 0.1n 0.7u
+tran 0.1n 0.6u
 write steady.raw
 rusage time
 .endc

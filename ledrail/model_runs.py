@@ -16,7 +16,7 @@ CORE_LOADS = (50, 150)
 ROW_LOAD = 100
 
 BLOCK_WINDOW = (0.4e-6, 0.8e-6)
-PUMP_WINDOW = (0.3e-6, 0.7e-6)
+PUMP_WINDOW = (0.2e-6, 0.6e-6)
 PERIOD = 20e-9
 
 # A block run whose two halves of the window differ by more than this has not settled (V)

@@ -8,7 +8,7 @@ import numpy as np
 from ledrail import LedrailError, events, parse_number, power, pulses, rawfile, ripple, stress
 
 PERIOD = 20e-9
-STEADY_WINDOW = (0.3e-6, 0.7e-6)   # after the initial state has settled
+STEADY_WINDOW = (0.2e-6, 0.6e-6)   # after the initial state has settled
 SETTLED_V = 1e-3                    # the two halves of a judged window agree within this (V)
 STARTUP_FINAL = (2.6e-6, 3.0e-6)   # the value the start-up rises towards
 

@@ -50,9 +50,9 @@ def write_long_deck():
         top = handle.read()
     with open("benches/steady.sp") as handle:
         body = handle.read()
-    if top.count(".include steady.sp\n") != 1 or body.count("tran 0.1n 0.7u\n") != 1:
+    if top.count(".include steady.sp\n") != 1 or body.count("tran 0.1n 0.6u\n") != 1:
         raise SweepError("benches/lo.sp or benches/steady.sp no longer has the lines that the longer deck replaces")
-    body = body.replace("tran 0.1n 0.7u\n", f"tran 0.1n {LONG_STOP_US:g}u\n")
+    body = body.replace("tran 0.1n 0.6u\n", f"tran 0.1n {LONG_STOP_US:g}u\n")
     body = re.sub(r"^\.include (?!/)", ".include ../../benches/", body, flags=re.MULTILINE)
     title, rest = top.split("\n", 1)
     text = (f"{title}, run on to {LONG_STOP_US:g} us for the load sweep\n"
