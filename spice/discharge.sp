@@ -10,27 +10,26 @@ XMWOA WOUT OUT V2 WOUT sg13_lv_pmos w=0.5u l=0.13u
 XMWOB WOUT V2 OUT WOUT sg13_lv_pmos w=0.5u l=0.13u
 
 * RUN0 BUFFERS
-* RUNQ falls fast and rises slowly. At RUN0's rise each latch is flipped by RUNB's falling
-* kick alone and takes RUNQ's charge as it comes in, because a fast rising RUNQ throws the
-* gate node above its well whenever the rails are closer than the kick (at every release, and
-* inverted at start-up under load). RUNB has its own chain so that at RUN0's fall it rises with
-* RUNQ's fall, and the RUNI and RUNJ edges that carry no kick are slow to keep both plates'
-* Miller dips under 0.1 VDD.
+* RUNQ rises slowly, so the gate nodes take its charge through their latches. A fast rise
+* throws them above their wells whenever the rails are closer than the kick, as at every
+* release and at start-up under load. Each latch is flipped at RUN0's rise by RUNB's falling
+* kick alone, and RUNB has a chain of its own so that it rises with RUNQ's fall.
 XMPI RUNI RUN0 VDD VDD sg13_lv_pmos w=2u l=0.13u       ; RUNQ's fast fall
-XMNI RUNI RUN0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMNI RUNI RUN0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; slow fall, keeps RUNQ's Miller dip under 0.1 VDD
 XMPQ RUNQP RUNI VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMRQ RUNQ VSS RUNQP VDD sg13_lv_pmos w=0.5u l=1u      ; always on, a rise of 2 to 4 ns, and no Miller kick into RUNQ
 XMNQ RUNQ RUNI VSS VSS sg13_lv_nmos w=4u l=0.13u      ; holds the plate as the latches regenerate
-XMPJ RUNJ RUNI VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMPJ RUNJ RUNI VDD VDD sg13_lv_pmos w=1u l=0.13u       ; slow rise, keeps RUNB's Miller dip under 0.1 VDD
 XMNJ RUNJ RUNI VSS VSS sg13_lv_nmos w=2u l=0.13u       ; RUNB's rise with it
 XMPB RUNB RUNJ VDD VDD sg13_lv_pmos w=8u l=0.13u
 XMNB RUNB RUNJ VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * V2 GATE LATCH
 * A doubler cell with static plates: GV2 sits on VDD while RUN0 is low and on V2 while it is high
-* Each coupling capacitor moves its node by about two thirds of VDD, enough to tip the latch.
-* A small capacitor from each node to its own rail sets the latch open while the rails come up
-* from zero with RUN0 already high.
+* Each coupling capacitor moves its node by about two thirds of VDD, enough to tip the latch
+* while the rails are a VDD apart, and little enough not to throw the node a VDD past its rail
+* once the rails have returned to rest. A small capacitor from each node to its own rail sets
+* the latch open while the rails come up from zero with RUN0 already high.
 XCG2 GV2 RUNQ cap_cmim w=4.5u l=4.5u      ; about 30 fF against the switch gate on GV2
 XCG2B GV2B RUNB cap_cmim w=3u l=3u        ; about 14 fF
 XCP2 GV2 V2 cap_cmim w=1.8u l=1.8u        ; about 5 fF, open state at power-up
