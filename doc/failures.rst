@@ -278,6 +278,32 @@ Attempts, each with the run that measured it:
    and 0.56 / 0.95 / 0.55 V (from P2), the low-range restart 0.46 / 0.47 / 0.41 V, met, and the
    restart after the park 0.97 / 0.98 / 0.79 V, with the rise at 0.86 / 1.26 / 0.65 us.
 
+4. Discharge wells on the higher rail and a slow RUNQ (``spice/discharge.sp``). Every PMOS of
+   the discharge block sits in an n-well that two small cross-coupled PMOS tie to the higher of
+   its two rails (VDD or V2 for the V2 switch and latch, V2 or OUT for the OUT switch and
+   latch), so no rail's p+ meets the other rail's n-well while the rails are inverted. RUNQ, the
+   plate that lifts both gate nodes, rises in 2 to 4 ns through an always-on long PMOS, and
+   each latch is flipped at the rise of RUN0 by the falling kick of RUNB alone, so a gate node
+   is no longer thrown above its well. ``make stress`` on commit 5a0afed gave 0.44 / 0.47 /
+   0.36 V at tt / slow / fast from the first enable on, met. The block's own worst junction is
+   now 0.29 / 0.19 / 0.33 V (GOUTB kicked under ground at the first release). The figure at
+   slow comes from the tripler's output PMOS (D1 in the OUT n-well, 0.47 V at 506 ns), which
+   now carry the part of the load that the discharge junctions used to pass. At tt it comes
+   from the control's flip-flops at the EN fall, and at fast from the doubler's output PMOS.
+   The pump's devices stayed within 1.085 VDD. The worst of them at slow is now the RUNB
+   driver at the EN fall (1.077 VDD before), because the falling RUNJ pulls RUNB under ground
+   before it rises. The no-load restarts (commit 04774ff, the same netlist) gave 0.43 V
+   (``restart_p1``) and 0.46 V (``restart_p2``, ``restart_lo``, ``restart_bleed``) at slow,
+   where they were closest to the bound, and 0.24 to 0.36 V at fast. Their pump devices stayed
+   within 1.086 VDD, and the rails stood 0.54 to 0.62 V from rest at the release at slow and
+   0.41 to 0.48 V at fast, as before. ``restart_p2`` at tt gave 0.44 V and 1.075 VDD.
+   Under 100 uA the discharge block is no longer in the missed rows. In ``restart_load_p1`` at
+   slow its worst junction is 0.20 V at the release, against 0.95 V for the tripler's output
+   PMOS 80 ns later. In ``park_load`` at tt it is 0.34 V at the release, against 0.88 V for the
+   tripler's output PMOS 20 to 30 ns later. While the pump is parked under the load both rails
+   fall under the latch node GOUTB, which keeps its charge and sits 0.45 V into the OUT
+   latch's well, under the tripler's 0.84 V in the same stretch.
+
 Not tried: a switched n-well or a bypass gate above both rails, which the review found outside
 this plan, and NMOS discharge switches, which would remove the discharge block's p+ from the
 wells but leave the rails a body-effect threshold (about 0.7 V) from rest instead of 0.5 V.
