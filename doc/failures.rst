@@ -283,3 +283,137 @@ this plan, and NMOS discharge switches, which would remove the discharge block's
 wells but leave the rails a body-effect threshold (about 0.7 V) from rest instead of 0.5 V.
 
 The rows still missed stay on the pending list with their figures.
+
+Phase generator stack nodes past 1.1 VDD
+----------------------------------------
+
+After the reordering in the entry on stack nodes above, the phase generator was still the
+worst block after the control. The stress deck at tt (``make stress`` on commit 6b32bf2) put
+1.458 V (1.215 VDD) across ``xpg.xreq.xmpb``, and the hold flip-flop and the enable latches
+reached 1.40 to 1.43 V. CI run 7 gave 1.215 / 1.251 / 1.155 VDD for the phase generator at
+tt / slow / fast.
+
+Cause. Reordering only chose which edge meets a floating node. Every two-high stack still had
+a node that floats whenever both of its devices are off, and one edge then moves it about
+0.2 V past its rail. Three cases were left after the first fix:
+
+- the NOR2 of the hold request, its PMOS stack node lifted above VDD when RUN1 rises
+- the PMOS stack of each enable latch, lifted at every rise of PN while EN is high, so once a
+  cycle while running
+- the clocked inverters of the hold flip-flop and the stack nodes of the output NAND2 gates,
+  left below VSS when the enable or the hold falls
+
+A scratch deck of the phase generator alone, with the stress deck's supply ramp and RUN0,
+RUN1 and DONE edges in both clock phases, reproduced this (1.441 V at tt) in under two minutes
+and was used for every step below.
+
+Fix. Every stack node is now driven in every state:
+
+- Each stack node gets a keeper gated by the input of the device between the node and its
+  rail. While that device is off the keeper ties the node to the level that the output has
+  anyway, so the two never fight in a static state. In the enable latches EN moves to the VDD
+  end of the PMOS stack for this, and the middle node of the three-high stack in
+  ``phasegen_enable2`` has a keeper for each input below it.
+- A keeper alone still let a node jump by up to 0.17 V at slow while a fast input passes
+  between the two thresholds (RUN0 rising, ALLOW rising), so each kept node carries a 6 fF MIM
+  capacitor (2 um by 2 um) to VSS.
+- The hold flip-flop closes both loops through transmission gates driven by inverters. Its
+  storage nodes carry 6 fF each, because P1_N leads P1 by about 40 ps and the clock edges
+  lifted them by 0.13 V in that time.
+- Each enable latch has a 2x output inverter and 6 fF on EN_N. Without them the Miller step of
+  the clear lifted EN 0.12 V above VDD at slow.
+- The request NOR2 has done_n at its VDD end, minimum devices and 6 fF on its output, against
+  the Miller step from RUN1.
+- RUN1 is loaded with 13 fF at the phase generator's input. The control's ``sg13g2_buf_1``
+  that drives it rang to 1.225 V at the EN fall at slow, and down to -0.133 V, with only the
+  NOR2 as load. It now stays within 1.124 V and -0.042 V.
+- The hold's unused Q inverter is removed.
+
+Results on commit 01ff6d5. The stress runs are ``make stress`` (``STRESS=restart_p1`` and
+``STRESS=park_load`` for those decks), read with ``python3 -m ledrail.stress`` over the whole
+device list, since the printed table of 40 holds only the control's devices at slow. The
+figures before are from the same commands on commit 6b32bf2 for the tt stress and restart_p1
+runs, and from CI run 7 for the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and corner
+     - Phase generator worst
+     - x VDD (before)
+     - ratio_pump (before)
+     - stress row
+   * - stress, tt
+     - 1.266 V, ``xg21.xmpa``
+     - 1.055 (1.215)
+     - 1.0740 (1.0738)
+     - 1.319 x VDD
+   * - stress, slow
+     - 1.174 V, ``xhold.xmgtn``
+     - 1.087 (1.251)
+     - 1.0763 (1.077)
+     - 1.412 x VDD
+   * - stress, fast
+     - 1.390 V, ``xo11.xmpa``
+     - 1.053 (1.155)
+     - 1.0840 (1.084)
+     - 1.204 x VDD
+   * - restart_p1, tt
+     - 1.266 V, ``xg21.xmpa``
+     - 1.055 (1.215)
+     - 1.0745 (1.0744)
+     - 1.283 x VDD
+   * - park_load, tt
+     - 1.266 V, ``xg21.xmpa``
+     - 1.055
+     - 1.0752 (1.075)
+     - 1.283 x VDD
+
+The pump's figures did not move, and the stress row is still set by the control's kit
+flip-flops at the EN fall (entry on stack nodes above). The phase generator's worst devices are
+now the phase path's own gates, whose Miller steps at the clock edges were there before.
+
+The phase generator's bench (``signoff sim signoff/ledrail.toml phasegen``, before on commit
+6b32bf2, after on 01ff6d5) still meets its rows at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - ``shortest_running_ns``
+     - 10.007 / 10.009
+     - 9.999 / 9.998
+     - 9.986 / 9.986
+   * - ``overlap_running_ps``
+     - 18.3 / 17.05
+     - 34.09 / 32.72
+     - 15.39 / 14.49
+   * - ``misses_running``
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - ``slice_skew_ps``
+     - 5.13 / 5.39
+     - 4.83 / 5.28
+     - 7.24 / 7.76
+   * - ``stop_ps``
+     - 249.6 / 326.0
+     - 370.7 / 506.0
+     - 186.7 / 240.3
+   * - ``shortest_ns`` (RUN0 rising included)
+     - 9.816 / 9.737
+     - 9.240 / 8.668
+     - 9.935 / 9.911
+
+The capacitors on the enable latches slow both the set and the clear. RUN0 now stops the
+outputs about 80 ps later at tt and 135 ps later at slow, and an enable sets later after RUN0
+rises, so the first pulse after a start can come out shorter (8.67 ns at slow). That pulse only
+lengthens the parked state, as before. The request and hold capacitors move the hold decision
+from 85 ps to -346 ps from CLK at tt. RUN1 leaves the control 411 ps after CLK, so it is
+taken at the next P1 either way. Each phase edge
+skew moved by less than 1.4 ps. In the hi bench at tt (``make sim``) the efficiency is 64.52%
+(64.54% before), the reverse charge 220.5 fC per edge (220.3) and the control and phase
+generator supply 29.37 uA (29.42).
