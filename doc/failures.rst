@@ -363,11 +363,31 @@ runs, and from CI run 7 for the others.
      - 1.055 (1.215)
      - 1.0745 (1.0744)
      - 1.283 x VDD
+   * - restart_p1, slow
+     - 1.167 V, ``xd2b.xmn``
+     - 1.081
+     - 1.0766 (1.077)
+     - 1.388 x VDD
+   * - restart_p1, fast
+     - 1.387 V, ``xo21.xmp``
+     - 1.051
+     - 1.0842 (1.084)
+     - 1.170 x VDD
    * - park_load, tt
      - 1.266 V, ``xg21.xmpa``
      - 1.055
      - 1.0752 (1.075)
      - 1.283 x VDD
+   * - park_load, slow
+     - 1.167 V, ``xd2b.xmn``
+     - 1.081
+     - 1.0770 (1.076)
+     - 1.388 x VDD
+   * - park_load, fast
+     - 1.387 V, ``xo21.xmp``
+     - 1.051
+     - 1.0737 (1.074)
+     - 1.170 x VDD
 
 The pump's figures did not move, and the stress row is still set by the control's kit
 flip-flops at the EN fall (entry on stack nodes above). The phase generator's worst devices are
