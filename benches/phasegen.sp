@@ -227,6 +227,7 @@ foreach kind 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     * Run
     save v(vdd) v(cks) v(clk) v(p1_0) v(p2_0) v(p1_1) v(p2_1)
     tran 50p $casetend
+    rusage time
     let vh = 0.5*v(vdd)[0]
     let n = length(time)
 
@@ -572,5 +573,4 @@ foreach group control start hold release stop
   echo misses_{$group} = $&x
   let k = k + 1
 end
-rusage time
 .endc

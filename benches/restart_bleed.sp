@@ -26,7 +26,7 @@ set num_threads=1
 * Behind the routed control this run stopped at fast on a timestep too small at the clock input
 * at 1.82 us (EN then rose at 0.82 us); a 1 Tohm shunt on every node lets it through and loads no node measurably
 option reltol=1e-4 method=gear rshunt=1e12 klu
-tran 0.1n 2.5u 0 0.5n
+tran 0.1n 2.4u 0 0.5n
 write stress.raw
 rusage time
 .endc

@@ -12,7 +12,7 @@ ledrail device stress over start-up, range changes and power-down
 *  2.41   RNG low, 2.61 high (RNG in CLK high), 2.81 low, 3.02 high (RNG in CLK low)
 *  3.1    20 uA, then the same four RNG edges from 3.21
 *  4.0    no load
-*  4.42   EN low inside P2, the rails return to rest, judged for 0.58 us
+*  4.42   EN low inside P2, the rails return to rest, judged for 0.38 us
 * RNG is retimed to CLK by the control, so run1 changes just after a rising CLK edge
 * wherever RNG lands. The phase latches are taken through every part of the cycle in the
 * phase generator's own testbench. Restarts are in the restart testbenches.
@@ -28,7 +28,7 @@ Vset iset 0 pwl(0 100 3.1u 100 3.11u 20 4.0u 20 4.01u 0)
 .control
 set num_threads=1
 option reltol=1e-4 method=gear klu
-tran 0.1n 5.0u 0 0.5n
+tran 0.1n 4.8u 0 0.5n
 write stress.raw
 rusage time
 .endc

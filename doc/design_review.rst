@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading and hand calculation (R1 to 
 reading added two cases (S1, S2), and the first whole-pump circuit was reviewed from its own
 netlists and waveforms (R9 to R16). C1 and C2 are the cases that we worked through when the
 soft start gained its ramp floor and the rest count was halved, and C3 the case of the routed
-control netlist, after the review. Each finding below has its failing case, its severity, the
+control netlist, after the review. R17 to R21 come from the review of the plan for the
+regulated mode and the open rows, which is not built yet. Each finding below has its failing case, its severity, the
 fix that the design carries, and the run that covers it. "CI run 4" is the CI run of commit
 bf5ad6f in a fresh clone with the core drawn and extracted, the first with the soft start's
 ramp floor and the 8-clock rest count. "CI run 1" is the CI run of commit 99014db, before the
@@ -213,6 +214,52 @@ hand estimate of the review.
      - ``phasegen`` rows in CI run 7 (R12). The stress row before and after, ``make stress
        CORNER=tt``: 1.331 (CI run 6, plain synthesis) and 1.319 VDD (the tree of commit ad61832), the
        pump's devices 1.0740 and 1.0739, forward bias 0.4595 and 0.4593 V.
+
+   * - R17
+     - VREF at 0.55 V at slow leaves an input pair fed from VDD about 0.1 V of headroom for its
+       tail, so it must run in deep weak inversion with a large W/L whose gate capacitance puts
+       a pole inside the loop's band.
+     - high
+     - The input stage is chosen for that corner: a wide NMOS pair in weak inversion, or a pair
+       fed from V2 with its devices kept within 1.1 VDD. Regulation rows at slow and at fast-hot
+       1.08 V with VREF at 0.55 and 0.60 V.
+     - Still to be covered: ``reg`` at slow with VREF 0.55 V and the regulated matrix's
+       crossings. The regulated mode is not built yet.
+   * - R18
+     - One tail current cannot set both the soft-start ramp and the loop: at the ramp's 1.5 uA
+       the loop crosses near 1.8 MHz, above the low range's pump pole, with about 13 degrees of
+       margin.
+     - high
+     - The soft start keeps its own sink on GATE until FB first reaches VREF, and the error
+       amplifier's transconductance and compensation are set for the loop alone.
+     - Still to be covered: ``erramp_ac``, ``reg`` in both ranges and the rise row with REG
+       high. Not built yet.
+   * - R19
+     - The pump's pole falls with the plate swing: regulated at 2.9 V the tripler's NMOS have
+       little overdrive, so a model fitted at full swing misplaces the lowest pole.
+     - high
+     - R2 and R3 are fitted at each corner's regulated swing, and the crossover is placed under
+       a third of the lowest pole.
+     - Partly run: a planning probe at slow with VDRV held at 0.92 V (whole pump, extracted
+       core) gave R_out 1.9 kohm in the high range and 3.45 kohm in the low range, a rise of
+       about 25% over full swing. Still to be covered: the model's block runs at the regulated
+       swing and ``reg``'s overshoot and ring count at slow in the low range.
+   * - R20
+     - Unity-gain feedback from VDRV to FB would force VDRV to VREF, under the ramp floor at
+       slow, so the planned amplifier bench had no valid operating point, and the load step ran
+       in the high range only.
+     - high
+     - ``erramp_ac`` feeds back through a transistor-level rhigh divider that puts VDRV at each
+       corner's regulated value, and the loop's margin comes from the model's averaged loop gain
+       and from ``reg``'s load steps in both ranges.
+     - Still to be covered: ``erramp_ac`` and ``reg`` at every corner. Not built yet.
+   * - R21
+     - The regulated benches would double CI time unless the open-loop group shrinks first.
+     - medium
+     - One chained regulated deck per corner and range, the REG-high stress limited to a
+       start-up and one restart, the offset's mismatch on a block bench, the full matrix as a
+       make target, and the open-loop group shrunk first.
+     - The open-loop group: CI_RUN_FIGURES. The regulated benches are not built yet.
 
 Mismatch
 --------

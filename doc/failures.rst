@@ -146,7 +146,8 @@ stretch at tt, 1.194 to 1.219 at slow and 1.096 to 1.117 at fast. Every one of t
 stretch was read. A control built from the kit's sequential cells therefore cannot meet the
 row, whatever its logic, with input edges like these. Slower input edges were not tried.
 
-The row stays unmet and pending until the rest of the specification is built.
+The row stays unmet and pending. The three attempts above and this analysis of the kit's cells
+are its out-of-reach record.
 
 Discharge gate latches thrown past their rails
 ----------------------------------------------
@@ -351,11 +352,25 @@ Attempts, each with the run that measured it:
    fall under the latch node GOUTB, which keeps its charge and sits 0.45 V into the OUT
    latch's well, under the tripler's 0.84 V in the same stretch.
 
-Not tried: a switched n-well or a bypass gate above both rails, which the review found outside
-this plan, and NMOS discharge switches, which would remove the discharge block's p+ from the
-wells but leave the rails a body-effect threshold (about 0.7 V) from rest instead of 0.5 V.
+   CI run 9 (commit 804bac7) then failed ``pump_park_load`` at slow: the OUT latch's XMP3 saw
+   1.193 V (1.105 VDD) between GOUTB and OUT 1.25 us into the park under 100 uA. With its well on
+   the higher rail, GOUTB is no longer held near OUT by its own junction while both rails fall,
+   so it stays about a threshold above V2 while the load pulls OUT about 0.9 V under V2. The
+   block was returned to its earlier form for this landing, and ``forward_stress`` stays on the
+   pending list with this attempt's 0.44 / 0.47 / 0.37 V as its best figures. Not tried: latch
+   PMOS whose sources follow the higher rail as well, which would hold GOUTB at V2 in the park
+   but also switch off the OUT path that clamps OUT to about a threshold under V2 at start-up.
 
-The rows still missed stay on the pending list with their figures.
+Not tried: a switched n-well in the tripler, whose n-wells the specification ties to OUT, a
+bypass gate above both rails, which the review found outside this plan, and NMOS discharge
+switches, which would leave the rails a body-effect threshold (about 0.7 V) from rest instead of
+0.5 V.
+
+Attempt 4 met the start-up row (``forward_stress``) and showed that what is left under load after
+a restart or a park comes from the tripler's output PMOS alone, but it failed the pump's stress
+in the park and was returned. The rows after a restart or a park under 100 uA stay on the pending
+list as out of reach, with these attempts as their records in ``signoff/ledrail.toml``, and the
+start-up row stays on it as missed.
 
 Phase generator stack nodes past 1.1 VDD
 ----------------------------------------
@@ -506,7 +521,50 @@ outputs about 80 ps later at tt and 135 ps later at slow, and an enable sets lat
 rises, so the first pulse after a start can come out shorter (8.67 ns at slow). That pulse only
 lengthens the parked state, as before. The request and hold capacitors move the hold decision
 from 85 ps to -346 ps from CLK at tt. RUN1 leaves the control 411 ps after CLK, so it is
-taken at the next P1 either way. Each phase edge
-skew moved by less than 1.4 ps. In the hi bench at tt (``make sim``) the efficiency is 64.52%
+taken at the next P1 either way. Each phase edge skew moved by less than 1.4 ps. In the hi bench at tt (``make sim``) the efficiency is 64.52%
 (64.54% before), the reverse charge 220.5 fC per edge (220.3) and the control and phase
 generator supply 29.37 uA (29.42).
+
+An initial state that kicked both rails
+---------------------------------------
+
+While the steady benches were being shortened, a hi run at tt with every node saved (a scratch
+copy of the bench on commit fdb2b28) showed OUT at 3.473 V over 0.1 to 0.2 us and V2 2.385 V
+over the first period, against 3.436 V and 2.321 V settled, so the benches needed 0.6 us before
+their window.
+
+Cause. The initial state set every flying node for the phase with P2 high, but left slice 1's
+P2 enable latch to the operating point, which put it low. Slice 1 then waited a period with
+both plates low and kicked both rails by about 70 mV when it started. The low range had the
+same fault in the phase generator's hold, which the operating point could leave either way, and
+its rails started from the high range's levels.
+
+Fix. The initial state sets slice 1's P2 enable, the hold and the P2 enable of slice 0, and
+takes V2 and OUT from lines in VDD fitted to the settled levels at 100 uA in the high range and
+20 uA in the low range at tt, slow and fast. In the same scratch run at tt OUT then stood
+within 0.14 mV of its settled mean from 0.2 us on (0.08 mV at fast). In the lo bench at every
+corner and supply the mean over 0.6 to 1.0 us came within 0.06 mV of a 2 us run's settled
+value, against up to 4 mV before (fast at 1.08 V). The steady benches now run 0.6 us and are
+judged over 0.2 to 0.6 us, where the hi and lo benches drift by at most 0.57 mV (hi at fast,
+1.08 V, commit a1d2828), and the restart decks lower EN 0.2 us earlier. A window whose two
+halves differ by more than 1 mV is now a miss of the bench.
+
+CI past its CPU budget
+----------------------
+
+A fresh clone of commit 6b32bf2 ran CI in 2890 s of wall time and 292 CPU minutes, which would
+take about 150 minutes on a 2-core machine, past the 120 minutes that a landing allows.
+
+Cause. The control's routed netlist holds 324 of the pump's 537 devices, so every whole-pump
+bench costs several times its blocks alone (a doubler or core block run takes about 25 s for
+0.8 us at tt, the whole pump about 150 s for 1 us). The restart decks ran 1.9 us past the
+release although every worst figure came within 0.1 us of it, the parked-under-load deck kept
+the clock running through 2 us of park, the start-up bench ran 4 us at a 0.1 ns ceiling, and the
+steady benches spent 0.6 us leaving an initial state that kicked both rails (entry above).
+
+Fix. The restart decks stop about 0.8 us after the release (restart_lo 0.4 us past DONE), the
+park stops CLK between 0.29 us after EN falls and 0.21 us before EN rises, the start-up bench
+runs 3 us with a 0.5 ns ceiling and judges its final value over 2.6 to 3.0 us (its halves
+within 0.6 mV at slow), the stress deck judges the power-down for 0.38 us, and every
+whole-pump deck uses the KLU solver, which gave the same figures to five digits in 3 to 5% less
+time. CI_RUN_RESULT

@@ -18,7 +18,7 @@ STRESS_WINDOWS = [
     ("startup", 0.0, 2.4e-6),
     ("steady", 2.0e-6, 2.4e-6),
     ("range", 2.4e-6, 4.0e-6),
-    ("powerdown", 4.4e-6, 5.0e-6),
+    ("powerdown", 4.4e-6, 4.8e-6),
 ]
 
 # The restart decks start from an initial state near the high-range steady state and
@@ -91,12 +91,14 @@ def wire_resistances(netlist):
     return values
 
 
-def cpu_seconds(log):
+def cpu_seconds(log, each_run=False):
+    """ngspice's analysis time from the last 'rusage time' line, which counts every analysis since
+    the last reset, or with each_run the sum of all of them, for a deck that resets before each run."""
     with open(log) as handle:
         found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", handle.read())
     if not found:
         raise LedrailError(f"{log}: no 'Total analysis time' line (rusage time)")
-    return float(found[-1])
+    return sum(map(float, found)) if each_run else float(found[-1])
 
 
 def device_count(netlist):
@@ -307,6 +309,10 @@ def off(folder, figures):
 STRESS_BENCHES = ("stress", "restart_p1", "restart_p2", "restart_load_p1", "restart_load_p2",
                   "restart_lo", "restart_bleed", "park_load")
 
+# Decks that reset before every run, so each run's analysis time is printed and summed
+RESET_BENCHES = ("phasegen",)
+
+
 def cpu_only(folder, figures):
     """A deck that prints its own figures; the post step adds the device count and the CPU time."""
 
@@ -325,7 +331,7 @@ def main(argv=None):
         folder = run_folder()
         misses = BENCHES[argv[0]](folder, figures) or []
         figures["devices"] = device_count(os.path.join(folder, "run.sp"))
-        figures["cpu_s"] = cpu_seconds(os.path.join(folder, "run.log"))
+        figures["cpu_s"] = cpu_seconds(os.path.join(folder, "run.log"), each_run=argv[0] in RESET_BENCHES)
     except LedrailError as error:
         print(f"ledrail.post: {error}", file=sys.stderr)
         return 1

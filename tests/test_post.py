@@ -1,7 +1,7 @@
 import pytest
 
 from ledrail import LedrailError
-from ledrail.post import group_ratios, unsettled
+from ledrail.post import cpu_seconds, group_ratios, unsettled
 from ledrail.stress import Device, DeviceStress, StressReport
 
 VDD = 1.2
@@ -58,3 +58,19 @@ def test_a_window_that_moves_more_is_a_miss(drift_mv):
     misses = unsettled(drift_mv, 0.3e-6, 0.7e-6)
     assert len(misses) == 1
     assert "0.3 to 0.7 us" in misses[0] and "not settled" in misses[0]
+
+
+# CPU TIME
+
+def test_cpu_time_takes_the_last_line_or_the_sum(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 5.5\nother\nTotal analysis time (seconds) = 2.25\n")
+    assert cpu_seconds(str(log)) == pytest.approx(2.25)
+    assert cpu_seconds(str(log), each_run=True) == pytest.approx(7.75)
+
+
+def test_cpu_time_needs_its_line(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("no analysis here\n")
+    with pytest.raises(LedrailError, match="rusage time"):
+        cpu_seconds(str(log), each_run=True)
