@@ -352,7 +352,9 @@ With EN held low the pump parks at once, and a load that keeps drawing pulls OUT
 and then under VDD. The current then reaches OUT through the bypasses and through the tripler's
 p+ junctions into the OUT n-well, which are the emitters of vertical PNPs into the substrate. The
 layout rings each OUT n-well with substrate ties. Every pump does this once it is disabled under
-load. The ``park_load`` bench of CI run 7 holds EN low for 2 us under 100 uA and then raises it.
+load. The ``park_load`` bench of CI run 10 holds EN low for 2 us under 100 uA and then raises it.
+CLK stops from 0.29 us after EN falls until 0.21 us before it rises, which changes nothing in the
+parked pump, since RUN0 holds every phase output low.
 
 .. list-table:: EN held low for 2 us under 100 uA (CI run 7, ``park_load``)
    :header-rows: 1
@@ -384,7 +386,10 @@ load. The ``park_load`` bench of CI run 7 holds EN low for 2 us under 100 uA and
 
 The rest of the load current reaches OUT through device channels, which the bench does not split
 by device. The forward bias at the restart after such a park, and after any EN pulse under load,
-is above the 0.5 V that the design allows at a restart (next section).
+is above the 0.5 V that the design allows at a restart (next section). It comes from the tripler's
+output PMOS, whose p+ nodes sit in the OUT n-well that the design ties to OUT, and three
+recorded attempts did not bring it under 0.5 V, so these rows stand as out of reach
+(`doc/failures.rst`, section Forward bias while the pump takes up a load).
 
 Restart after an EN pulse
 -------------------------
@@ -428,9 +433,10 @@ deck pulses EN low for 200 ns.
 
 At no load the restarts meet both bounds at every corner. Under 100 uA they do not: while the
 pump rests the load draws on OUT alone, the parked flying nodes forward-bias the OUT n-well, and
-the first edges after the release push their charge into OUT through the junctions. This is an
-open row of the design (`doc/failures.rst`, section Forward bias while the pump takes up a load).
-A restart under load should therefore be avoided, or the load held off until OUT has recovered.
+the first edges after the release push their charge into OUT through the junctions. These rows
+stand as out of reach after three recorded attempts (`doc/failures.rst`, section Forward bias
+while the pump takes up a load). A restart under load should therefore be avoided, or the load
+held off until OUT has recovered.
 
 Stress map
 ----------

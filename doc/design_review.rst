@@ -76,7 +76,8 @@ hand estimate of the review.
      - medium
      - Tight initial states, a 0.5 ns ceiling in the stress decks, stress events in separate
        decks side by side, faults aimed at short benches.
-     - Every bench prints ``devices`` and ``cpu_s``. The CI wall times are in the README.
+     - Every bench prints ``devices`` and ``cpu_s``, and CI prints each configuration's wall and
+       CPU time and its own total. CI run 10: CI_TIME_FIGURES (README).
    * - R7
      - Steady-state stress is already about 1.05 VDD, leaving 5% for edge overshoot.
      - medium
@@ -159,16 +160,16 @@ hand estimate of the review.
      - CI time, with the stress deck as the critical path while five cores idle.
      - medium
      - Stress events as separate decks side by side, and both configurations in parallel.
-     - CI wall time and each configuration's wall time, printed by ``.ci/run`` and recorded in
-       the README. Not met: CI run 4 took 45 minutes (ledrail 2692 s, core 384 s). The model
-       bench, the flow and the control bench add about 6 minutes of work to the ledrail
-       configuration, and CI run 7 took 75 minutes on a machine shared with a load sweep.
+     - CI wall time and each configuration's wall and CPU time, printed by ``.ci/run`` and
+       recorded in the README. CI run 4 took 45 minutes and a run of commit 6b32bf2 took 2890 s
+       and 292 CPU minutes. The decks now run only as long as their figures need
+       (``doc/failures.rst``, CI past its CPU budget), and CI run 10 took CI_TIME_FIGURES.
    * - R14
      - A pump parked under load forward-biases its p+ into the OUT n-well once OUT falls under V2.
      - medium
      - None in the circuit beyond the return to rest. The layout rings each OUT n-well with
        substrate tie columns and keeps every N+ area within 4.9 um of a tie.
-     - ``park_load`` holds EN low for 2 us under 100 uA and prints ``forward_park_v`` apart
+     - ``park_load`` holds EN low for 2 us under 100 uA, with CLK stopped for 1.5 us of it, and prints ``forward_park_v`` apart
        (0.84 / 0.93 / 0.65 V at tt / slow / fast, CI run 4) and the summed junction current of
        the PMOS in the OUT and V2 n-wells over the parked stretch (OUT's 35.5 uA at peak and
        18.0 uA on average at tt, ``make stress STRESS=park_load`` on commit cc9a921).

@@ -43,13 +43,33 @@ def stress_map(folder):
     return vdd, rows
 
 
+def rst_table(title, vdd, rows):
+    """The datasheet's list-table of one corner."""
+    lines = [f".. list-table:: {title} (VDD {vdd:.2f} V)", "   :header-rows: 1", "   :widths: 36 7 9 9 9 9 10 9", ""]
+    heads = ["Class", "count", "\\|Vgs\\|", "\\|Vgd\\|", "\\|Vds\\|", "x VDD", "junction", "forward"]
+    lines += [f"   * - {heads[0]}"] + [f"     - {head}" for head in heads[1:]]
+    for label in sorted(rows):
+        row = rows[label]
+        ratio = max(row["vgs"], row["vgd"], row["vds"]) / vdd
+        cells = [str(row["count"])] + [f"{row[key]:.3f}" for key in ("vgs", "vgd", "vds")] + [f"{ratio:.3f}"] + \
+                [f"{row['junction']:.3f}", f"{row['forward']:.3f}"]
+        lines += [f"   * - {label}"] + [f"     - {cell}" for cell in cells]
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description="Worst stress of each device class in stress runs")
     parser.add_argument("folders", nargs="+", help="run folders holding stress.raw and run.sp")
+    parser.add_argument("--rst", nargs="+", metavar="TITLE", help="write each folder as the datasheet's list-table with this title")
     args = parser.parse_args()
+    if args.rst and len(args.rst) != len(args.folders):
+        sys.exit("stress_map: --rst needs one title for each folder")
     try:
-        for folder in args.folders:
+        for index, folder in enumerate(args.folders):
             vdd, rows = stress_map(folder)
+            if args.rst:
+                print("\n".join(rst_table(args.rst[index], vdd, rows)) + "\n")
+                continue
             print(f"{folder} (VDD {vdd:.2f} V, {sum(row['count'] for row in rows.values())} devices)")
             print(f"{'class':<52} {'count':>5} {'|vgs|':>6} {'|vgd|':>6} {'|vds|':>6} {'x VDD':>6} {'junct':>6} {'fwd':>6}")
             for label in sorted(rows):
