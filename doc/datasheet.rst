@@ -10,10 +10,11 @@ or channel sees more than one supply in steady state. The pump is clocked at 50 
 two equal slices. RNG runs both (high range, 100 uA) or one (low range, 20 uA). The flying
 capacitors, the V2 reservoir and the 40 pF output capacitor are part of the IP.
 
-Every figure below names the run that made it. "CI run 7" is `.ci/run` in a fresh clone of
-commit 3c64e25, with the core drawn, extracted by signoff and simulated in place of its schematic,
+Every figure below names the run that made it. "CI run 11" is `.ci/run` in a fresh clone of
+commit fcf5d56, with the core drawn, extracted by signoff and simulated in place of its schematic,
 the other analog blocks as schematics and the control logic as the transistors of its routed
-netlist. Model figures come from `make model CORNER=...` on commit c420f9c, and they are marked
+netlist. "CI run 7" is the same on commit 3c64e25, before the phase generator's keepers.
+Model figures come from `make model CORNER=...` on commit c420f9c, and they are marked
 as the model's. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res wcs, cap bcs) and
 fast (ff, 1.32 V, 125 C, res bcs, cap wcs).
 
@@ -83,7 +84,7 @@ VSS, and the discharge block brings OUT to V2 and V2 to VDD.
 Electrical characteristics
 --------------------------
 
-All rows are on transistors with the extracted core (CI run 7). A row marked 1.08 V runs every
+All rows are on transistors with the extracted core (CI run 11). A row marked 1.08 V runs every
 corner at VDD 1.08 V.
 
 .. list-table::
@@ -107,22 +108,22 @@ corner at VDD 1.08 V.
      - 3.080 V
    * - OUT at 20 uA, low range, 1.08 V
      - at least 2.8 V
-     - 3.155 V
-     - 3.148 V
-     - 3.158 V
+     - 3.153 V
+     - 3.150 V
+     - 3.153 V
    * - Ripple at 100 uA, high range, peak to peak
      - at most 40 mV
-     - 7.0 mV
+     - 7.1 mV
      - 6.4 mV
-     - 7.9 mV
+     - 8.0 mV
    * - Ripple at 20 uA, low range
      - at most 40 mV
-     - 2.1 mV
-     - 1.7 mV
-     - 2.6 mV
+     - 1.9 mV
+     - 1.5 mV
+     - 2.4 mV
    * - Ripple at 100 uA with mismatch, 8 fixed-seed samples
      - at most 40 mV
-     - 6.9 to 7.3 mV
+     - 6.9 to 7.2 mV
      -
      -
    * - Rise from zero to 90% under 100 uA
@@ -137,7 +138,7 @@ corner at VDD 1.08 V.
      -
    * - Supply power at 100 uA
      - at most 1.0 mW
-     - 0.532 mW
+     - 0.533 mW
      -
      -
    * - Worst \|Vgs\|, \|Vgd\|, \|Vds\| of the pump's devices over VDD
@@ -145,6 +146,11 @@ corner at VDD 1.08 V.
      - 1.075
      - 1.077
      - 1.084
+   * - Worst of the phase generator's devices over VDD
+     - at most 1.1
+     - 1.055
+     - 1.087
+     - 1.053
    * - Worst of any device, the control's kit flip-flops included
      - at most 1.1
      - 1.319
@@ -153,16 +159,19 @@ corner at VDD 1.08 V.
    * - Model against the transistors at 100 uA
      - at most 3%
      - 0.19%
-     - 0.20%
+     - 0.19%
      - 0.20%
 
 The row for every device is not met. It is set by the kit's flip-flop sg13g2_dfrbpq_1 in the
 control at an EN fall with CLK low, where a floating node of its master latch is pumped about
-0.4 V below VSS. The pump's own devices stay within 1.1 x VDD over start-up, range changes,
-restarts and power-down. The 70% efficiency stretch is missed (64.5%) and the 20 mV ripple
-stretch is met. The low-range output is judged over 0.6 to 1.0 us, before it has quite settled,
-and reads up to 6 mV above its settled value at tt and up to 2.5 mV at slow and fast (see
-Output against load).
+0.4 V below VSS. The same cell alone, clocked at 50 MHz and cleared at both clock levels, exceeds
+1.1 x VDD at every corner (1.17 / 1.21 / 1.12 x VDD while only clocked, ``make kitcells`` on
+commit 3362b3f), and so does every other register and latch of the kit at tt and slow, so no
+control built from the kit's cells can meet the row. The pump's own devices and the phase
+generator's stay within 1.1 x VDD over start-up, range changes, restarts and power-down. The 70%
+efficiency stretch is missed (64.5%) and the 20 mV ripple stretch is met. Both ranges are judged
+over 0.2 to 0.6 us from an initial state near their settled level, and each bench fails if the
+two halves of that window differ by more than 1 mV.
 
 Output against load
 -------------------
@@ -175,19 +184,19 @@ The lines are the model fitted at the same corner. In the high range the output 
 R2 + R3, table below), and it stays above 2.8 V up to 150 uA at every corner. The low range has
 twice the output resistance, so its output falls twice as fast with load.
 Over both sweeps the model is within 0.4% of the transistors (11 mV at 150 uA at slow). The
-low range settles more slowly than the high range, so the sweep judges it over 1.6 to 2.0 us,
-where the ``lo`` bench of CI judges it over 0.6 to 1.0 us and reads it up to 6 mV high at tt.
+low range settles more slowly than the high range from an initial state fitted at another load,
+so the sweep judges it over 1.6 to 2.0 us.
 
 Start-up
 --------
 
 .. image:: startup.png
 
-VDD ramps from zero in 0.2 us with EN low, and EN rises at 0.3 us under a 100 uA load (CI run 7,
+VDD ramps from zero in 0.2 us with EN low, and EN rises at 0.3 us under a 100 uA load (CI run 11,
 ``startup`` bench). Before EN rises the bypasses hold OUT about two thresholds below VDD.
 After the 8 clocks of rest the soft start lifts the plate swing to about one NMOS threshold and
 ramps it to VDD, and OUT reaches 90% of its final value 0.86 / 1.26 / 0.65 us after EN rises at
-tt / slow / fast.
+tt / slow / fast. The final value is OUT's mean over 2.6 to 3.0 us.
 
 Ripple
 ------
@@ -276,7 +285,7 @@ to 2.91 V.
 Efficiency and supply current
 -----------------------------
 
-At tt and 100 uA (CI run 7, ``hi`` bench) the pump draws 0.532 mW and delivers 0.344 mW, 64.5%.
+At tt and 100 uA (CI run 11, ``hi`` bench) the pump draws 0.533 mW and delivers 0.344 mW, 64.5%.
 The supply current splits by block as follows. The reverse charge through the cells' rails at
 the plate crossings is 220 fC per edge.
 
@@ -286,7 +295,7 @@ the plate crossings is 220 fC per edge.
    * - Branch
      - Current
    * - drivers and soft start
-     - 314 uA
+     - 315 uA
    * - doubler refill switches
      - 101 uA
    * - phase generator and control
@@ -356,7 +365,7 @@ load. The ``park_load`` bench of CI run 10 holds EN low for 2 us under 100 uA an
 CLK stops from 0.29 us after EN falls until 0.21 us before it rises, which changes nothing in the
 parked pump, since RUN0 holds every phase output low.
 
-.. list-table:: EN held low for 2 us under 100 uA (CI run 7, ``park_load``)
+.. list-table:: EN held low for 2 us under 100 uA (CI run 11, ``park_load``)
    :header-rows: 1
 
    * - Figure
@@ -368,20 +377,20 @@ parked pump, since RUN0 holds every phase output low.
      - 0.93 V
      - 0.65 V
    * - junction current into the OUT n-well, peak / mean
-     - 35.5 / 18.1 uA
-     - 47.1 / 20.3 uA
-     - 27.2 / 12.1 uA
+     - 35.5 / 18.2 uA
+     - 47.2 / 20.4 uA
+     - 27.2 / 12.2 uA
    * - junction current into the V2 n-wells, peak / mean
      - 0.4 / 0.06 uA
-     - 1.3 / 0.24 uA
-     - 1.4 / 0.30 uA
+     - 1.3 / 0.23 uA
+     - 1.3 / 0.28 uA
    * - largest forward bias at the restart that follows
      - 0.97 V
      - 0.98 V
      - 0.79 V
    * - worst stress of the pump's devices
      - 1.075 x VDD
-     - 1.076 x VDD
+     - 1.077 x VDD
      - 1.074 x VDD
 
 The rest of the load current reaches OUT through device channels, which the bench does not split
@@ -398,7 +407,7 @@ After an EN pulse the control holds the pump at rest for 8 clocks (165 to 176 ns
 while the discharge block returns the rails, and then the soft start ramps again. Every restart
 deck pulses EN low for 200 ns.
 
-.. list-table:: Restarts (CI run 7; restart_bleed from make stress STRESS=restart_bleed on commit 6a6c90a)
+.. list-table:: Restarts (CI run 11)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -407,29 +416,29 @@ deck pulses EN low for 200 ns.
      - largest forward bias (tt / slow / fast)
      - OUT - V2 at the release (tt / slow / fast)
    * - restart_p1, no load, EN falls in P1
-     - 1.074 / 1.077 / 1.084
+     - 1.075 / 1.077 / 1.084
      - 0.35 / 0.43 / 0.37 V
      - 0.56 / 0.62 / 0.47 V
    * - restart_p2, no load, EN falls in P2
-     - 1.074 / 1.077 / 1.084
+     - 1.075 / 1.077 / 1.084
      - 0.44 / 0.46 / 0.36 V
      - 0.56 / 0.62 / 0.48 V
    * - restart_lo, low range, 20 uA
-     - 1.075 / 1.076 / 1.084
+     - 1.075 / 1.077 / 1.084
      - 0.44 / 0.46 / 0.39 V
-     - 0.53 / 0.54 / 0.45 V
+     - 0.53 / 0.55 / 0.45 V
    * - restart_bleed, EN raised in the low range while the rails return, then RNG high
      - 1.074 / 1.077 / 1.084
      - 0.44 / 0.46 / 0.39 V
      - 0.54 / 0.61 / 0.44 V
    * - restart_load_p1, 100 uA
-     - 1.075 / 1.076 / 1.074
-     - 0.58 / 0.95 / 0.56 V
+     - 1.075 / 1.077 / 1.074
+     - 0.59 / 0.95 / 0.57 V
      - 0.18 / -0.09 / 0.24 V
    * - restart_load_p2, 100 uA
      - 1.075 / 1.077 / 1.075
      - 0.57 / 0.95 / 0.55 V
-     - 0.20 / -0.07 / 0.25 V
+     - 0.20 / -0.06 / 0.25 V
 
 At no load the restarts meet both bounds at every corner. Under 100 uA they do not: while the
 pump rests the load draws on OUT alone, the parked flying nodes forward-bias the OUT n-well, and
@@ -445,7 +454,7 @@ The worst \|Vgs\|, \|Vgd\| and \|Vds\| of each device class over the ``stress`` 
 zero under 100 uA, range changes at 100 and 20 uA, power-down), and the highest junction-to-
 substrate voltage (drain or source of an NMOS, n-well of a PMOS). The forward column covers the
 whole deck, the VDD ramp before EN rises included, which the forward-bias rows leave out.
-Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
+Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
 
 .. list-table:: Stress map at tt (VDD 1.20 V)
    :header-rows: 1
@@ -462,22 +471,22 @@ Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
    * - control (kit cells), NMOS
      - 162
      - 1.368
-     - 1.375
+     - 1.373
      - 1.582
      - 1.319
      - 1.368
      - 0.437
    * - control (kit cells), PMOS
      - 162
-     - 1.384
-     - 1.375
+     - 1.382
+     - 1.373
      - 1.456
      - 1.213
      - 1.200
      - 0.245
    * - core (extracted: tripler cells and drivers), NMOS
      - 22
-     - 1.250
+     - 1.255
      - 1.254
      - 1.239
      - 1.045
@@ -485,20 +494,20 @@ Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
      - 0.155
    * - core (extracted: tripler cells and drivers), PMOS
      - 28
-     - 1.255
+     - 1.254
      - 1.254
      - 1.220
-     - 1.046
+     - 1.045
      - 3.561
-     - 0.263
+     - 0.264
    * - discharge, NMOS
      - 7
-     - 1.243
+     - 1.244
      - 1.238
-     - 1.243
+     - 1.244
      - 1.036
      - 3.573
-     - 0.088
+     - 0.089
    * - discharge, PMOS
      - 9
      - 1.235
@@ -509,11 +518,11 @@ Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
      - 0.615
    * - doubler cells, NMOS
      - 6
+     - 1.204
      - 1.205
-     - 1.205
-     - 1.205
+     - 1.204
      - 1.004
-     - 2.406
+     - 2.405
      - 0.001
    * - doubler cells, PMOS
      - 4
@@ -521,40 +530,40 @@ Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
      - 1.205
      - 1.195
      - 1.004
-     - 2.391
+     - 2.390
      - 0.321
    * - doubler drivers, NMOS
      - 8
-     - 1.250
+     - 1.255
      - 1.253
-     - 1.235
-     - 1.044
-     - 1.235
+     - 1.234
+     - 1.045
+     - 1.234
      - 0.113
    * - doubler drivers, PMOS
      - 8
-     - 1.255
+     - 1.254
      - 1.253
-     - 1.223
-     - 1.046
+     - 1.222
+     - 1.045
      - 1.200
-     - 0.035
+     - 0.034
    * - phase generator, NMOS
-     - 53
-     - 1.302
-     - 1.319
-     - 1.435
-     - 1.196
-     - 1.294
-     - 0.223
+     - 56
+     - 1.266
+     - 1.263
+     - 1.255
+     - 1.055
+     - 1.266
+     - 0.067
    * - phase generator, PMOS
-     - 53
-     - 1.302
-     - 1.322
-     - 1.458
-     - 1.215
+     - 64
+     - 1.266
+     - 1.265
+     - 1.266
+     - 1.055
      - 1.200
-     - 0.257
+     - 0.120
    * - soft start, NMOS
      - 8
      - 1.289
@@ -562,7 +571,7 @@ Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
      - 1.289
      - 1.074
      - 1.289
-     - 0.061
+     - 0.059
    * - soft start, PMOS
      - 7
      - 1.228
@@ -587,49 +596,49 @@ Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
    * - control (kit cells), NMOS
      - 162
      - 1.245
-     - 1.292
+     - 1.293
      - 1.525
      - 1.412
-     - 1.273
+     - 1.268
      - 0.460
    * - control (kit cells), PMOS
      - 162
-     - 1.299
-     - 1.292
+     - 1.300
+     - 1.293
      - 1.356
      - 1.256
      - 1.080
-     - 0.259
+     - 0.258
    * - core (extracted: tripler cells and drivers), NMOS
      - 22
-     - 1.137
-     - 1.136
+     - 1.140
+     - 1.139
      - 1.114
-     - 1.053
-     - 3.235
+     - 1.055
+     - 3.236
      - 0.177
    * - core (extracted: tripler cells and drivers), PMOS
      - 28
      - 1.136
-     - 1.136
-     - 1.108
-     - 1.052
+     - 1.139
+     - 1.105
+     - 1.054
      - 3.207
      - 0.429
    * - discharge, NMOS
      - 7
-     - 1.118
-     - 1.117
-     - 1.157
-     - 1.071
-     - 3.225
-     - 0.118
+     - 1.115
+     - 1.114
+     - 1.155
+     - 1.069
+     - 3.224
+     - 0.119
    * - discharge, PMOS
      - 9
-     - 1.117
-     - 1.117
-     - 1.139
-     - 1.055
+     - 1.113
+     - 1.114
+     - 1.134
+     - 1.050
      - 3.207
      - 0.636
    * - doubler cells, NMOS
@@ -639,47 +648,47 @@ Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
      - 1.092
      - 1.011
      - 2.172
-     - 0.002
+     - 0.001
    * - doubler cells, PMOS
      - 4
-     - 1.076
+     - 1.075
      - 1.090
-     - 1.076
+     - 1.075
      - 1.009
      - 2.151
      - 0.367
    * - doubler drivers, NMOS
      - 8
-     - 1.137
-     - 1.136
-     - 1.126
-     - 1.053
-     - 1.126
+     - 1.140
+     - 1.139
+     - 1.125
+     - 1.055
+     - 1.125
      - 0.108
    * - doubler drivers, PMOS
      - 8
-     - 1.143
-     - 1.136
-     - 1.111
+     - 1.144
+     - 1.139
+     - 1.112
      - 1.059
      - 1.080
-     - 0.046
+     - 0.045
    * - phase generator, NMOS
-     - 53
-     - 1.219
-     - 1.217
-     - 1.333
-     - 1.235
-     - 1.200
-     - 0.266
+     - 56
+     - 1.167
+     - 1.174
+     - 1.174
+     - 1.087
+     - 1.174
+     - 0.082
    * - phase generator, PMOS
-     - 53
-     - 1.202
-     - 1.193
-     - 1.351
-     - 1.251
+     - 64
+     - 1.162
+     - 1.164
+     - 1.162
+     - 1.078
      - 1.080
-     - 0.267
+     - 0.098
    * - soft start, NMOS
      - 8
      - 1.162
@@ -687,12 +696,12 @@ Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
      - 1.162
      - 1.076
      - 1.162
-     - 0.061
+     - 0.059
    * - soft start, PMOS
      - 7
-     - 1.108
+     - 1.105
      - 1.162
-     - 1.114
+     - 1.113
      - 1.076
      - 1.080
      - 0.083
@@ -711,17 +720,17 @@ Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
      - forward
    * - control (kit cells), NMOS
      - 162
-     - 1.512
-     - 1.493
+     - 1.513
+     - 1.492
      - 1.589
      - 1.204
-     - 1.512
+     - 1.513
      - 0.355
    * - control (kit cells), PMOS
      - 162
-     - 1.516
-     - 1.493
-     - 1.516
+     - 1.517
+     - 1.492
+     - 1.517
      - 1.149
      - 1.320
      - 0.199
@@ -731,28 +740,28 @@ Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
      - 1.431
      - 1.361
      - 1.084
-     - 3.934
-     - 0.137
+     - 3.933
+     - 0.136
    * - core (extracted: tripler cells and drivers), PMOS
      - 28
      - 1.431
      - 1.431
-     - 1.336
+     - 1.334
      - 1.084
      - 3.913
-     - 0.212
+     - 0.218
    * - discharge, NMOS
      - 7
      - 1.367
-     - 1.359
+     - 1.360
      - 1.367
      - 1.036
      - 3.921
-     - 0.018
+     - 0.017
    * - discharge, PMOS
      - 9
      - 1.355
-     - 1.359
+     - 1.360
      - 1.363
      - 1.032
      - 3.913
@@ -764,7 +773,7 @@ Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
      - 1.316
      - 0.999
      - 2.637
-     - 0.000
+     - 0.005
    * - doubler cells, PMOS
      - 4
      - 1.316
@@ -775,36 +784,36 @@ Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
      - 0.346
    * - doubler drivers, NMOS
      - 8
-     - 1.357
-     - 1.390
-     - 1.347
-     - 1.053
-     - 1.347
-     - 0.099
+     - 1.358
+     - 1.389
+     - 1.346
+     - 1.052
+     - 1.346
+     - 0.111
    * - doubler drivers, PMOS
      - 8
-     - 1.391
      - 1.390
-     - 1.339
-     - 1.054
+     - 1.389
+     - 1.337
+     - 1.053
      - 1.320
-     - 0.027
+     - 0.026
    * - phase generator, NMOS
-     - 53
-     - 1.403
-     - 1.487
-     - 1.510
-     - 1.144
-     - 1.402
-     - 0.171
+     - 56
+     - 1.380
+     - 1.389
+     - 1.365
+     - 1.052
+     - 1.380
+     - 0.071
    * - phase generator, PMOS
-     - 53
-     - 1.408
-     - 1.489
-     - 1.524
-     - 1.155
+     - 64
+     - 1.373
+     - 1.390
+     - 1.390
+     - 1.053
      - 1.320
-     - 0.211
+     - 0.061
    * - soft start, NMOS
      - 8
      - 1.382
@@ -812,7 +821,7 @@ Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
      - 1.382
      - 1.047
      - 1.382
-     - 0.055
+     - 0.052
    * - soft start, PMOS
      - 7
      - 1.343
@@ -824,8 +833,9 @@ Generated by ``scripts/stress_map.py`` from the runs of CI run 7.
 
 The junctions to substrate reach 3VDD (3.9 V at fast) on the core's tripler drains and the OUT
 n-wells, against the kit's junction breakdown of about 12 V. Above 1.1 x VDD are only the
-control's kit cells and the phase generator, whose stack nodes are pumped past the rails at
-clock edges and clears.
+control's kit cells, whose stack nodes are pumped past the rails at clock edges and clears. The
+phase generator keeps every stack node driven by a keeper and loaded by 6 fF, so it stays within
+1.1 x VDD.
 
 Control logic
 -------------
@@ -837,7 +847,7 @@ through the kit's stock OpenROAD flow, and the whole-pump benches simulate the t
 routed netlist, with the flow's port buffers, clock tree and one hold buffer. Through them run0
 and run1 leave about 411 ps after CLK rises at tt, 200 ps later than from the plain synthesis.
 
-.. list-table:: Control logic (CI run 7)
+.. list-table:: Control logic (CI run 11)
    :header-rows: 1
 
    * - Figure
@@ -871,7 +881,7 @@ Area
 
 The core is drawn (`make layout`): 226.985 um by 134.585 um, 0.0306 mm2, with its four flying
 capacitors as 4.5 pF units in a common-centroid array and the OUT n-wells ringed by substrate
-ties. It is DRC clean in the kit's deck and matches its schematic in LVS (CI run 7). The other
+ties. It is DRC clean in the kit's deck and matches its schematic in LVS (CI run 11). The other
 blocks are not drawn. Their capacitors alone take 0.078 mm2 of cap_cmim (four 9 pF doubler
 halves, the 22 pF V2 reservoir, the 40 pF output capacitor and the 20 pF VDRV reservoir), so the
 whole IP is estimated at about 0.11 to 0.12 mm2. The routed control is 521 um2 of cells in a

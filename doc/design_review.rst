@@ -11,8 +11,9 @@ fix that the design carries, and the run that covers it. "CI run 4" is the CI ru
 bf5ad6f in a fresh clone with the core drawn and extracted, the first with the soft start's
 ramp floor and the 8-clock rest count. "CI run 1" is the CI run of commit 99014db, before the
 discharge block's power-up capacitors, the ramp floor and the shorter count. "CI run 7" is the
-CI run of commit 3c64e25, the first with the routed control netlist. Everything else is the
-hand estimate of the review.
+CI run of commit 3c64e25, the first with the routed control netlist, and "CI run 10" that of
+commit b158302, the first with the phase generator's keepers and the shortened decks.
+Everything else is the hand estimate of the review.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +78,7 @@ hand estimate of the review.
      - Tight initial states, a 0.5 ns ceiling in the stress decks, stress events in separate
        decks side by side, faults aimed at short benches.
      - Every bench prints ``devices`` and ``cpu_s``, and CI prints each configuration's wall and
-       CPU time and its own total. CI run 10: CI_TIME_FIGURES (README).
+       CPU time and its own total. CI run 10 (commit b158302): 1538 s of wall time and 169.3 CPU minutes on 8 cores (README).
    * - R7
      - Steady-state stress is already about 1.05 VDD, leaving 5% for edge overshoot.
      - medium
@@ -163,7 +164,7 @@ hand estimate of the review.
      - CI wall time and each configuration's wall and CPU time, printed by ``.ci/run`` and
        recorded in the README. CI run 4 took 45 minutes and a run of commit 6b32bf2 took 2890 s
        and 292 CPU minutes. The decks now run only as long as their figures need
-       (``doc/failures.rst``, CI past its CPU budget), and CI run 10 took CI_TIME_FIGURES.
+       (``doc/failures.rst``, CI past its CPU budget), and CI run 10 (commit b158302) took 1538 s and 169.3 CPU minutes.
    * - R14
      - A pump parked under load forward-biases its p+ into the OUT n-well once OUT falls under V2.
      - medium
@@ -260,7 +261,10 @@ hand estimate of the review.
      - One chained regulated deck per corner and range, the REG-high stress limited to a
        start-up and one restart, the offset's mismatch on a block bench, the full matrix as a
        make target, and the open-loop group shrunk first.
-     - The open-loop group: CI_RUN_FIGURES. The regulated benches are not built yet.
+     - The open-loop group, first: CI run 10 (commit b158302) took 1538 s and 169.3 CPU minutes
+       on 8 cores, against 2890 s and 292 CPU minutes before, which leaves about 30 CPU minutes
+       for the regulated benches. Still to be covered: the regulated benches, which are not built
+       yet.
 
 Mismatch
 --------

@@ -567,4 +567,7 @@ park stops CLK between 0.29 us after EN falls and 0.21 us before EN rises, the s
 runs 3 us with a 0.5 ns ceiling and judges its final value over 2.6 to 3.0 us (its halves
 within 0.6 mV at slow), the stress deck judges the power-down for 0.38 us, and every
 whole-pump deck uses the KLU solver, which gave the same figures to five digits in 3 to 5% less
-time. CI_RUN_RESULT
+time. CI run 9 (commit 804bac7) took 1834 s and 196.7 CPU minutes, still a minute over the wall
+time on 8 cores, so the stress deck's power-down window was cut from 0.58 to 0.38 us and the
+bleed restart's tail by 0.1 us, where every figure had already reached its worst in that run.
+CI run 10 (commit b158302) then took 1538 s and 169.3 CPU minutes.

@@ -58,63 +58,91 @@ supply current by block.
 
 ## Results
 
-The figures come from CI run 7: `.ci/run` in a fresh clone at commit 3c64e25 on 2026-12-25, with
-the core drawn, extracted by signoff and simulated in place of its schematic in every whole-pump
-bench, and the control logic as the transistors of its routed netlist. Its wall times were
-754 s for `signoff/core.toml`, 4396 s for `signoff/ledrail.toml` and 4474 s in all, on 8 cores
-shared for most of the run with a 3-worker load sweep, the bleed-down runs and other simulations. That run
-ended `SIGNOFF FAIL` for one reason: the `restart_bleed` deck stopped at fast on a timestep too
-small at the clock input, so two rows had no value there. The deck was mended (`doc/failures.rst`)
-and rerun at every corner by `make stress STRESS=restart_bleed` on commit 6a6c90a (pump devices
-1.074 / 1.077 / 1.084 x VDD, forward bias 0.44 / 0.46 / 0.39 V, all met). Corners are tt (1.2 V,
-27 C), slow (ss, 1.08 V, -40 C, res wcs, cap bcs) and fast (ff, 1.32 V, 125 C, res bcs, cap wcs). A
-row marked at 1.08 V runs each corner at VDD 1.08 V. Every figure is on the transistors with the
-extracted core and the other analog blocks as schematics, except the model's, which say so.
+The figures come from CI run 11: `.ci/run` in a fresh clone of commit fcf5d56 on 2026-12-25, with
+an empty HOME, the core drawn, extracted by signoff and simulated in place of its schematic in
+every whole-pump bench, and the control logic as the transistors of its routed netlist. Both
+sign-off runs ended `SIGNOFF OPEN`, with only the rows of `signoff/pending` failed. Corners are
+tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res wcs, cap bcs) and fast (ff, 1.32 V, 125 C, res
+bcs, cap wcs). A row marked at 1.08 V runs each corner at VDD 1.08 V. Every figure is on the
+transistors with the extracted core and the other analog blocks as schematics, except the
+model's, which say so.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | vout_typ, output at 100 uA, high range | at least 2.8 V | 3.436 V | | | met |
 | vout_hi, output at 100 uA, high range, 1.08 V | at least 2.8 V | 3.071 V | 3.057 V | 3.080 V | met |
-| vout_hi of `signoff/core.toml`, the same row in the drawn core's configuration | at least 2.8 V | 3.071 V | 3.057 V | 3.080 V | open, tool row in `signoff/pending` |
-| vout_lo, output at 20 uA, low range, 1.08 V | at least 2.8 V | 3.155 V | 3.148 V | 3.158 V | met |
-| stress, worst \|Vgs\|, \|Vgd\|, \|Vds\| over VDD, all devices | at most 1.1 | 1.319 | 1.412 | 1.204 | pending |
-| ripple_hi, 100 uA | at most 40 mV | 7.0 mV | 6.4 mV | 7.9 mV | met |
-| ripple_lo, 20 uA | at most 40 mV | 2.1 mV | 1.7 mV | 2.6 mV | met |
-| ripple_mismatch, 8 fixed-seed samples | at most 40 mV | 6.9 to 7.3 mV | | | met |
+| vout_hi of `signoff/core.toml`, the same row in the drawn core's configuration | at least 2.8 V | 3.071 V | 3.057 V | 3.080 V | open until the doubler stage is drawn (`signoff/pending`) |
+| vout_lo, output at 20 uA, low range, 1.08 V | at least 2.8 V | 3.153 V | 3.150 V | 3.153 V | met |
+| stress, worst \|Vgs\|, \|Vgd\|, \|Vds\| over VDD, all devices | at most 1.1 | 1.319 | 1.412 | 1.204 | pending, set by the kit's flip-flop |
+| ripple_hi, 100 uA | at most 40 mV | 7.1 mV | 6.4 mV | 8.0 mV | met |
+| ripple_lo, 20 uA | at most 40 mV | 1.9 mV | 1.5 mV | 2.4 mV | met |
+| ripple_mismatch, 8 fixed-seed samples | at most 40 mV | 6.9 to 7.2 mV | | | met |
 | rise, zero to 90% under 100 uA | at most 3 us | 0.86 us | 1.26 us | 0.65 us | met |
 | efficiency at 100 uA | at least 60% | 64.5% | | | met |
-| power, supply at 100 uA | at most 1.0 mW | 0.532 mW | | | met |
-| model, model output against the transistors at 100 uA | at most 3% | 0.19% | 0.20% | 0.20% | met |
+| power, supply at 100 uA | at most 1.0 mW | 0.533 mW | | | met |
+| model, model output against the transistors at 100 uA | at most 3% | 0.19% | 0.19% | 0.20% | met |
 | ctrl_bench, failed checks of the control's testbench | 0 | 0 | | | met |
 | ctrl_reset, outputs unknown after EN | 0 | 0 | | | met |
 | ctrl_setup, ctrl_hold, routed control, slow and fast Liberty corners, 5% derate | at least 0 ns | 9.154 ns, 0.123 ns | | | met |
 | ctrl_route, detailed-route violations | 0 | 0 | | | met |
 | efficiency_stretch | at least 70% | 64.5% | | | stretch, missed |
-| ripple_stretch | at most 20 mV | 7.0 mV | | | stretch, met |
+| ripple_stretch | at most 20 mV | 7.1 mV | | | stretch, met |
 
 Rows of the project's own:
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| phase_shortest, shortest phase pulse around every decision point but RUN0 rising | at least 9.5 ns | 10.007 ns | 9.999 ns | 9.986 ns | met |
-| phase_overlap | at most 50 ps | 18.3 ps | 34.1 ps | 15.4 ps | met |
+| phase_shortest, shortest phase pulse around every decision point but RUN0 rising | at least 9.5 ns | 10.009 ns | 9.998 ns | 9.986 ns | met |
+| phase_overlap | at most 50 ps | 17.1 ps | 32.7 ps | 14.5 ps | met |
 | phase_misses | 0 | 0 | 0 | 0 | met |
 | pump_stress (pump devices over VDD), start-up, range and power-down deck | at most 1.1 | 1.074 | 1.076 | 1.084 | met |
-| pump_* , restart and park decks | at most 1.1 | 1.074 to 1.075 | 1.076 to 1.077 | 1.074 to 1.084 | met |
-| forward_* , no-load restarts, EN raised during the return, low-range restart | at most 0.5 V | 0.35 to 0.44 V | 0.43 to 0.46 V | 0.36 to 0.39 V | met |
-| forward_stress, start-up from zero under 100 uA | at most 0.5 V | 0.46 V | 0.60 V | 0.59 V | pending |
-| forward_restart_load_p1, p2, 200 ns EN pulse under 100 uA | at most 0.5 V | 0.57 to 0.58 V | 0.95 V | 0.55 to 0.56 V | pending |
-| forward_park_load, the restart after 2 us parked under 100 uA | at most 0.5 V | 0.97 V | 0.98 V | 0.79 V | pending |
+| pump_*, restart and park decks | at most 1.1 | 1.074 to 1.075 | 1.077 | 1.074 to 1.084 | met |
+| phase_stress and phase_* (phase generator devices over VDD), every stress, restart and park deck | at most 1.1 | 1.055 | 1.081 to 1.087 | 1.051 to 1.053 | met |
+| forward_*, no-load restarts, EN raised during the return, low-range restart | at most 0.5 V | 0.35 to 0.44 V | 0.43 to 0.46 V | 0.36 to 0.39 V | met |
+| forward_stress, start-up from zero under 100 uA | at most 0.5 V | 0.46 V | 0.60 V | 0.60 V | pending |
+| forward_restart_load_p1, p2, 200 ns EN pulse under 100 uA | at most 0.5 V | 0.57 to 0.59 V | 0.95 V | 0.55 to 0.57 V | out of reach, pending |
+| forward_park_load, the restart after 2 us parked under 100 uA | at most 0.5 V | 0.97 V | 0.98 V | 0.79 V | out of reach, pending |
 | layout rules (LU.b, wide-metal spacing) on the drawn core | 0 violations | 0 | | | met |
 
-The planted faults are caught in CI run 7: the doubler's n-wells on VDD by vout_hi, the rest
+The phase generator's devices came within 1.1 x VDD in this landing (1.215 x VDD at tt before,
+`doc/failures.rst`). The locked stress row is set by the control's kit flip-flop, which `make
+kitcells` shows above 1.1 x VDD on its own at every corner, so no control built from the kit's
+cells can meet it (`doc/failures.rst`, Stack nodes in the logic pumped below VSS). The forward
+bias after a restart or a park under load comes from the tripler's output PMOS, whose n-wells
+the specification ties to OUT. Three recorded attempts did not bring it under 0.5 V, so those
+rows carry their records (`doc/attempts/`) and stand as out of reach. The start-up row is
+missed at slow and fast. A fourth attempt on the discharge block met it but overstressed a
+latch device in the park under load, and was returned (CI run 9, below).
+
+The planted faults are caught in CI run 11: the doubler's n-wells on VDD by vout_hi, the rest
 count that no longer waits for the synchroniser (`tests/faults/rest_count_ungated.patch`) by
-ctrl_bench, and the predriver drawn with 1.3 um channels (`tests/faults/predriver_long_channel.patch`)
-by efficiency, where the model's doubler loss grows from 0.019 to 0.046 of f C VDD (`make model
-CORNER=tt` on a patched copy of commit ad61832: efficiency 56.2%, OUT 3.404 V). A slip tried
-first for the model fault, the doubler's selector PMOS at 0.8 um instead of 8 um, tripled the
-model's R2 (612 to 1879 ohm at tt) and took OUT to 3.338 V and the efficiency to 64.7% at tt,
-so no row caught it.
+ctrl_bench, the predriver drawn with 1.3 um channels (`tests/faults/predriver_long_channel.patch`)
+by efficiency, and the drawn core's supply rails too close (`tests/faults/in_rails_close.patch`) by
+DRC. The predriver fault also moves the model: its doubler loss grows from 0.019 to 0.046 of f C
+VDD (`make model CORNER=tt` on a patched copy of commit ad61832: efficiency 56.2%, OUT 3.404 V). A
+slip tried first for the model fault, the doubler's selector PMOS at 0.8 um instead of 8 um,
+tripled the model's R2 (612 to 1879 ohm at tt) and took OUT to 3.338 V and the efficiency to
+64.7% at tt, so no row caught it.
+
+### CI time
+
+| Run | Commit | Wall time | CPU time |
+|---|---|---|---|
+| a fresh clone before this landing | 6b32bf2 | 2890 s | 292 min |
+| CI run 9, `SIGNOFF FAIL` (pump_park_load at slow, 1.105 x VDD) | 804bac7 | 1834 s | 196.7 min |
+| CI run 10 | b158302 | 1538 s (core 157 s, ledrail 1486 s) | 169.3 min |
+| CI run 11 | fcf5d56 | 1674 s (core 164 s, ledrail 1619 s) | 181.4 min |
+
+CI runs 9 to 11 used 8 cores with no other simulation beside them, and runs 10 and 11 gave the
+same row values to every digit that signoff prints. At 181 CPU minutes a 2-core machine needs
+about 91 minutes. The CPU time is the user and system time of every
+process that `.ci/run` started, which it prints at the end, and each configuration's log ends
+with its own wall and CPU time. The benches now run only as long as their figures need: the
+restart decks stop about 0.8 us after the release, the parked-under-load deck stops CLK while it
+is parked, the steady benches start from a settled state and are judged over 0.2 to 0.6 us, the
+start-up bench runs 3 us at a 0.5 ns ceiling, and the whole-pump decks use the KLU solver
+(`doc/failures.rst`, CI past its CPU budget). The control's 324 transistors are still most of
+every whole-pump bench's cost.
 
 The datasheet, `doc/datasheet.rst`, gives both ranges, output against load with the model beside
 the transistors, start-up, ripple, efficiency, the bleed-down, the parked-under-load behaviour,
@@ -125,10 +153,10 @@ in the kit's deck and matched by LVS (34 devices, 9 ports).
 
 ![Core layout](doc/core_layout.png)
 
-The whole pump has 537 devices, 48 more than with the plain synthesis of the control, since the
-routed netlist adds port, clock-tree and hold buffers. `signoff/pending`, `doc/design_review.rst` and `doc/failures.rst` give the causes of
-every open row. The crossing corners are in `doc/crossings.rst`, from `make crossings` on commit
-5051605, before the routed control.
+The whole pump has 551 devices, of which 324 are the control's routed netlist. `signoff/pending`,
+`doc/design_review.rst` and `doc/failures.rst` give the causes of every open row. The crossing
+corners are in `doc/crossings.rst`, from `make crossings` on commit 5051605, before the routed
+control.
 
 Only `SIGNOFF PASS` is a sign-off. While a row or part stands in `signoff/pending` the last line
 of the sign-off run is `SIGNOFF OPEN`, and no release is cut.
