@@ -176,7 +176,7 @@ Both work on a fresh clone. The Makefile installs the Python packages that it ne
 | Target | What it does |
 |---|---|
 | `make sim CORNER=slow RANGE=hi` | runs the whole pump at one corner (tt, slow or fast, from `signoff/ledrail.limits.toml`) in one range (hi at 100 uA, lo at 20 uA), with the extracted core, and prints Vout, ripple, efficiency, supply power, the supply current by block, the reverse charge per edge, the device count and the CPU time |
-| `make stress CORNER=tt` | runs the start-up, range and power-down deck and prints the worst \|Vgs\|, \|Vgd\| and \|Vds\| of every device, the junction voltages, the forward bias and the ratio to the supply; `STRESS=restart_p1` (or any restart bench, or `park_load`) runs one restart deck instead |
+| `make stress CORNER=tt` | runs the start-up, range and power-down deck and prints the worst \|Vgs\|, \|Vgd\| and \|Vds\| of every device, the junction voltages, the forward bias and the ratio to the supply for the pump, the phase generator and the control apart; `STRESS=restart_p1` (or any restart bench, or `park_load`) runs one restart deck instead |
 | `make layout` | draws the core with the kit's PCells and writes `build/layout/core.gds` |
 | `make crossings` | runs the phase generator, hi and startup benches at the crossing corners and writes `doc/crossings.rst` |
 | `make stress-nets` | writes the list of every device net that the stress decks save, from the extracted core (`build/stress/nets.save`), and the junction currents of the PMOS in the OUT and V2 n-wells that the parked-under-load deck saves (`build/stress/junctions.save`) |
