@@ -132,8 +132,9 @@ tripled the model's R2 (612 to 1879 ohm at tt) and took OUT to 3.338 V and the e
 | CI run 9, `SIGNOFF FAIL` (pump_park_load at slow, 1.105 x VDD) | 804bac7 | 1834 s | 196.7 min |
 | CI run 10 | b158302 | 1538 s (core 157 s, ledrail 1486 s) | 169.3 min |
 | CI run 11 | fcf5d56 | 1674 s (core 164 s, ledrail 1619 s) | 181.4 min |
+| CI run 12, documents only changed since CI run 11 | ba1147d | 1653 s (core 182 s, ledrail 1589 s) | 181.2 min |
 
-CI runs 9 to 11 used 8 cores with no other simulation beside them, and runs 10 and 11 gave the
+CI runs 9 to 12 used 8 cores with no other simulation beside them, and runs 10 to 12 gave the
 same row values to every digit that signoff prints. At 181 CPU minutes a 2-core machine needs
 about 91 minutes. The CPU time is the user and system time of every
 process that `.ci/run` started, which it prints at the end, and each configuration's log ends
