@@ -40,6 +40,8 @@ def stress_map(folder):
         worst["count"] += 1
         for key in ("vgs", "vgd", "vds", "junction", "forward"):
             worst[key] = max(worst[key], getattr(entry, key))
+    for row in rows.values():
+        row["ratio"] = max(row["vgs"], row["vgd"], row["vds"]) / vdd
     return vdd, rows
 
 
@@ -50,9 +52,7 @@ def rst_table(title, vdd, rows):
     lines += [f"   * - {heads[0]}"] + [f"     - {head}" for head in heads[1:]]
     for label in sorted(rows):
         row = rows[label]
-        ratio = max(row["vgs"], row["vgd"], row["vds"]) / vdd
-        cells = [str(row["count"])] + [f"{row[key]:.3f}" for key in ("vgs", "vgd", "vds")] + [f"{ratio:.3f}"] + \
-                [f"{row['junction']:.3f}", f"{row['forward']:.3f}"]
+        cells = [str(row["count"])] + [f"{row[key]:.3f}" for key in ("vgs", "vgd", "vds", "ratio", "junction", "forward")]
         lines += [f"   * - {label}"] + [f"     - {cell}" for cell in cells]
     return lines
 
@@ -74,9 +74,8 @@ def main():
             print(f"{'class':<52} {'count':>5} {'|vgs|':>6} {'|vgd|':>6} {'|vds|':>6} {'x VDD':>6} {'junct':>6} {'fwd':>6}")
             for label in sorted(rows):
                 row = rows[label]
-                ratio = max(row["vgs"], row["vgd"], row["vds"]) / vdd
                 print(f"{label:<52} {row['count']:>5} {row['vgs']:6.3f} {row['vgd']:6.3f} {row['vds']:6.3f} "
-                      f"{ratio:6.3f} {row['junction']:6.3f} {row['forward']:6.3f}")
+                      f"{row['ratio']:6.3f} {row['junction']:6.3f} {row['forward']:6.3f}")
     except LedrailError as error:
         sys.exit(f"stress_map: {error}")
 
