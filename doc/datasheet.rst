@@ -315,6 +315,9 @@ When EN falls the phases stop at once, the plates are held at VSS, the soft star
 VSS and the discharge block closes its paths from OUT to V2 and from V2 to VDD. Each path is a
 PMOS with its gate on the lower rail, so it returns its rail quickly to within about a threshold
 of the next one and then turns off, and the bleeder sections take the rails the rest of the way.
+Every PMOS of the block sits in an n-well that follows the higher of its two rails, so none of
+its junctions is forward-biased while OUT lies under V2 or V2 under VDD, as at a start-up under
+load.
 
 .. list-table:: Bleed-down after EN falls, high range, no load, CLK stopped (make off on commit 97adc90, transistors)
    :header-rows: 1

@@ -361,6 +361,17 @@ Attempts, each with the run that measured it:
    PMOS whose sources follow the higher rail as well, which would hold GOUTB at V2 in the park
    but also switch off the OUT path that clamps OUT to about a threshold under V2 at start-up.
 
+5. The wells of attempt 4 kept, and one minimum NMOS added to the OUT latch, from GOUTB to OUT
+   with its gate on V2 (``spice/discharge.sp``). It is off while OUT is above V2. Parked under
+   the load, once OUT lies a threshold under V2, it pulls GOUTB down onto OUT, so the node that
+   attempt 4 left a threshold above V2 now follows OUT within 2 mV, and GOUT follows under V2.
+   ``make stress`` on the working tree of this change, one deck at one corner each:
+   ``park_load`` at slow 1.084 VDD for the pump's devices (1.105 in attempt 4, 1.077 before
+   it), with the park's forward bias 0.953 V (0.981 V before); ``stress`` at slow 0.470 V and at
+   fast 0.363 V, met, with the pump's devices at 1.084 VDD at both; ``restart_p2`` at slow
+   0.461 V and 1.083 VDD. The design keeps this form, and ``forward_stress`` leaves the pending
+   list.
+
 Not tried: a switched n-well in the tripler, whose n-wells the specification ties to OUT, a
 bypass gate above both rails, which the review found outside this plan, and NMOS discharge
 switches, which would leave the rails a body-effect threshold (about 0.7 V) from rest instead of
@@ -368,9 +379,9 @@ switches, which would leave the rails a body-effect threshold (about 0.7 V) from
 
 Attempt 4 met the start-up row (``forward_stress``) and showed that what is left under load after
 a restart or a park comes from the tripler's output PMOS alone, but it failed the pump's stress
-in the park and was returned. The rows after a restart or a park under 100 uA stay on the pending
-list as out of reach, with these attempts as their records in ``signoff/ledrail.toml``, and the
-start-up row stays on it as missed.
+in the park and was returned. Attempt 5 keeps its wells and holds the latch node that failed,
+so the start-up row is met. The rows after a restart or a park under 100 uA stay on the pending
+list as out of reach, with attempts 1, 3 and 4 as their records in ``signoff/ledrail.toml``.
 
 Phase generator stack nodes past 1.1 VDD
 ----------------------------------------

@@ -130,6 +130,23 @@ def read_values(path):
     return values
 
 
+def read_point(folder, bench, required):
+    """The one run folder that signoff sim wrote for bench under folder, the figures of its run and
+    post logs, and what is wrong: not exactly one folder, or a log of required missing."""
+    points = os.path.join(folder, "spec", bench)
+    found = sorted(os.listdir(points)) if os.path.isdir(points) else []
+    if len(found) != 1:
+        return None, {}, [f"expected one run folder under {points}, found {len(found)}"]
+    point, figures, faults = os.path.join(points, found[0]), {}, []
+    for log in ("run.log", "post.log"):
+        path = os.path.join(point, log)
+        if os.path.exists(path):
+            figures |= read_values(path)
+        elif log in required:
+            faults.append(f"{path} is missing")
+    return point, figures, faults
+
+
 def verdict_faults(done, summary_start, earlier):
     """Why a finished signoff sim run failed, beyond rows that it missed.
 
@@ -162,19 +179,10 @@ def simulate(bench, corner):
     run = {"bench": bench, "corner": corner["name"], "command": " ".join(words), "folder": f"{OUT}/{name}",
            "seconds": seconds, "figures": {}, "faults": []}
 
-    # Run folder
-    points = os.path.join(run["folder"], "spec", bench)
-    folders = sorted(os.listdir(points)) if os.path.isdir(points) else []
-    if len(folders) != 1:
-        run["faults"].append(f"expected one run folder under {points}, found {len(folders)}")
-    else:
-        run["point"] = os.path.join(points, folders[0])
-        for log in ("run.log", "post.log"):
-            path = os.path.join(run["point"], log)
-            if os.path.exists(path):
-                run["figures"] |= read_values(path)
-            elif log == "run.log":
-                run["faults"].append(f"{path} is missing")
+    point, run["figures"], faults = read_point(run["folder"], bench, ("run.log",))
+    run["faults"] += faults
+    if point:
+        run["point"] = point
 
     run["faults"] += verdict_faults(done, rf"{bench} {corner['name']}[ :]", run["faults"])
 

@@ -13,7 +13,7 @@ import tomllib
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
 import ctrl_spice  # noqa: E402
-from crossings import read_values, tree_state, verdict_faults  # noqa: E402
+from crossings import read_point, tree_state, verdict_faults  # noqa: E402
 from ledrail import LedrailError  # noqa: E402
 from ledrail.stress import load_devices  # noqa: E402
 
@@ -185,24 +185,19 @@ def simulate(cell, corner, clear):
            "figures": {}, "devices": {}, "faults": []}
 
     # Run folder and figures
-    points = os.path.join(out, "spec", "kitcell")
-    found = sorted(os.listdir(points)) if os.path.isdir(points) else []
-    if len(found) != 1:
-        run["faults"].append(f"expected one run folder under {points}, found {len(found)}")
-    else:
-        run["folder"] = os.path.join(points, found[0])
-        for log in ("run.log", "post.log"):
-            path = os.path.join(run["folder"], log)
-            if not os.path.exists(path):
-                run["faults"].append(f"{path} is missing")
-                continue
-            run["figures"] |= read_values(path)
-            with open(path, errors="replace") as handle:
-                for line in handle:
-                    match = re.match(r"(clock|clear_high|clear_low): (\S+) \|(v\w\w)\| .*?, ([-+][0-9.]+ ns from [A-Z_]+ \w+),",
-                                     line)
-                    if match:
-                        run["devices"][match[1]] = (f"{match[2]} {match[3]}", match[4])
+    point, run["figures"], faults = read_point(out, "kitcell", ("run.log", "post.log"))
+    run["faults"] += faults
+    if point:
+        run["folder"] = point
+    for path in [os.path.join(point, log) for log in ("run.log", "post.log")] if point else []:
+        if not os.path.exists(path):
+            continue
+        with open(path, errors="replace") as handle:
+            for line in handle:
+                match = re.match(r"(clock|clear_high|clear_low): (\S+) \|(v\w\w)\| .*?, ([-+][0-9.]+ ns from [A-Z_]+ \w+),",
+                                 line)
+                if match:
+                    run["devices"][match[1]] = (f"{match[2]} {match[3]}", match[4])
     run["faults"] += verdict_faults(done, rf"kitcell {corner}[ :]", run["faults"])
 
     names = [name for name, _ in WINDOWS if clear or name == "clock"]
