@@ -170,8 +170,9 @@ commit 3362b3f), and so does every other register and latch of the kit at tt and
 control built from the kit's cells can meet the row. The pump's own devices and the phase
 generator's stay within 1.1 x VDD over start-up, range changes, restarts and power-down. The 70%
 efficiency stretch is missed (64.5%) and the 20 mV ripple stretch is met. Both ranges are judged
-over 0.2 to 0.6 us from an initial state near their settled level, and each bench fails if the
-two halves of that window differ by more than 1 mV.
+over 0.2 to 0.6 us from an initial state near their settled level. A run whose two halves of
+that window differ by more than 1 mV runs on, once, to 1 us and is judged over 0.6 to 1.0 us,
+and fails if the halves of that window still differ by more than 1 mV.
 
 Output against load
 -------------------

@@ -560,6 +560,27 @@ judged over 0.2 to 0.6 us, where the hi and lo benches drift by at most 0.57 mV 
 1.08 V, commit a1d2828), and the restart decks lower EN 0.2 us earlier. A window whose two
 halves differ by more than 1 mV is now a miss of the bench.
 
+A fault run judged unsettled
+----------------------------
+
+CI run 13 (commit 7b54df8) failed its faults item: the predriver fault, whose patch draws the
+predriver's channels at 1.3 um, gave no efficiency, since its ``hi`` run at tt was judged not
+settled (OUT moved by -1.006 mV between the halves of 0.2 to 0.6 us, against the 1 mV bound).
+
+Cause. The steady benches start from V2 and OUT fitted to the design's own settled levels. The
+fault moves OUT's settled level from 3.436 to 3.404 V, so its run starts about 30 mV high and
+falls with a time constant of about 80 ns, still 1.0 mV between the halves at 0.6 us. The fault
+had been caught by a hair: the same faulted deck with the discharge block of commit 95671bb
+gave -0.993 mV (a scratch run of the deck that signoff wrote for the fault, one with each
+discharge block), so the new block only moved it over the bound.
+
+Fix. ``benches/steady.sp`` measures the two halves itself at 0.6 us, and a run whose halves
+differ by more than 1 mV runs on, once, to 1 us; the post step then judges 0.6 to 1.0 us against
+the same 1 mV. A settled run stops at 0.6 us as before, so the design's own runs cost the same
+and give the same figures (``make sim RANGE=hi CORNER=tt``: OUT 3.43568 V, drift 0.289 mV,
+ripple 7.056 mV and efficiency 64.46%, equal to CI run 13 in every printed digit). The faulted
+deck ran on and settled within 0.025 mV over 0.6 to 1.0 us at 3.4036 V. The bound is unchanged.
+
 CI past its CPU budget
 ----------------------
 

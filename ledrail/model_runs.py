@@ -8,7 +8,7 @@ import numpy as np
 
 from ledrail import LedrailError, model, model_records, power, ripple
 from ledrail.blockrun import BENCHES, environment, simulate
-from ledrail.post import cpu_seconds
+from ledrail.post import cpu_seconds, steady_window
 
 # Loads of the block runs (uA), either side of the 100 uA that the row is judged at
 DOUBLER_LOADS = (50, 150)
@@ -16,7 +16,6 @@ CORE_LOADS = (50, 150)
 ROW_LOAD = 100
 
 BLOCK_WINDOW = (0.4e-6, 0.8e-6)
-PUMP_WINDOW = (0.2e-6, 0.6e-6)
 PERIOD = 20e-9
 
 # A block run whose two halves of the window differ by more than this has not settled (V)
@@ -92,8 +91,9 @@ def run_pump(env, load):
     wave = simulate(env, "pump", f"ledrail model: whole pump at {load} uA, high range",
                     {"iload": load, "range": 1}, os.path.join(BENCHES, "steady.sp"), "steady.raw")
     out = wave.vector("out")
-    return (power.average(wave.time, out, *PUMP_WINDOW),
-            ripple.peak_to_peak(wave.time, out, PERIOD, *PUMP_WINDOW))
+    window = steady_window(wave.time)
+    return (power.average(wave.time, out, *window),
+            ripple.peak_to_peak(wave.time, out, PERIOD, *window))
 
 
 # REPORT

@@ -9,6 +9,7 @@ from ledrail import LedrailError, events, parse_number, power, pulses, rawfile, 
 
 PERIOD = 20e-9
 STEADY_WINDOW = (0.2e-6, 0.6e-6)   # after the initial state has settled
+STEADY_RUN_ON = (0.6e-6, 1.0e-6)   # judged instead when the steady deck ran on, not settled by 0.6 us
 SETTLED_V = 1e-3                    # the two halves of a judged window agree within this (V)
 STARTUP_FINAL = (2.6e-6, 3.0e-6)   # the value the start-up rises towards
 
@@ -105,11 +106,23 @@ def device_count(netlist):
     return len(stress.load_devices(netlist))
 
 
-def steady(folder, figures):
+def steady_window(time):
+    """The window of a run of benches/steady.sp: 0.2 to 0.6 us, or 0.6 to 1.0 us once the deck has run
+    on because OUT had not settled by 0.6 us."""
+    if time[-1] >= STEADY_RUN_ON[1] * (1 - 1e-6):
+        return STEADY_RUN_ON
+    if time[-1] >= STEADY_WINDOW[1] * (1 - 1e-6):
+        return STEADY_WINDOW
+    raise LedrailError(f"the steady run stops at {1e6 * time[-1]:g} us, before the end of its window "
+                       f"at {1e6 * STEADY_WINDOW[1]:g} us")
+
+
+def steady(folder, figures, window=None):
     wave = rawfile.read(os.path.join(folder, "steady.raw"))
     netlist = os.path.join(folder, "run.sp")
     time = wave.time
-    start, stop = STEADY_WINDOW
+    start, stop = window or steady_window(time)
+    figures["window_start_us"] = 1e6 * start
 
     vout = wave.vector("out")
     figures["vout_v"] = power.average(time, vout, start, stop)

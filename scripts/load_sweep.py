@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import concurrent.futures
+import functools
 import json
 import os
 import re
@@ -14,7 +15,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 import ledrail.post  # noqa: E402
 from crossings import SweepError, list_table, read_values, tree_state, verdict_faults  # noqa: E402
 from ledrail import LedrailError, power, rawfile  # noqa: E402
-from ledrail.post import STEADY_WINDOW  # noqa: E402
+from ledrail.post import STEADY_WINDOW, steady_window  # noqa: E402
 
 CONFIG = "signoff/ledrail.toml"
 LIMITS = "signoff/ledrail.limits.toml"
@@ -25,7 +26,7 @@ LONG_CONFIG = "benches/load.toml"
 LONG_DECK = "build/load/lo_long.sp"
 LONG_STOP_US = 2.0
 LONG_WINDOW = (1.6e-6, 2.0e-6)
-BENCHES = {"hi": (CONFIG, "hi", STEADY_WINDOW), "lo": (LONG_CONFIG, "lo_long", LONG_WINDOW)}
+BENCHES = {"hi": (CONFIG, "hi", None), "lo": (LONG_CONFIG, "lo_long", LONG_WINDOW)}   # None: the steady deck's own
 OUT = "build/load"
 DOC = "doc/load.rst"
 WORKERS = 3
@@ -50,9 +51,10 @@ def write_long_deck():
         top = handle.read()
     with open("benches/steady.sp") as handle:
         body = handle.read()
-    if top.count(".include steady.sp\n") != 1 or body.count("tran 0.1n 0.6u\n") != 1:
+    run_on = re.compile(r"^\* Runs on to 1 us.*?^stop when time > 0\.6u\ntran 0\.1n 1u\n.*?^end\n", re.MULTILINE | re.DOTALL)
+    if top.count(".include steady.sp\n") != 1 or len(run_on.findall(body)) != 1:
         raise SweepError("benches/lo.sp or benches/steady.sp no longer has the lines that the longer deck replaces")
-    body = body.replace("tran 0.1n 0.6u\n", f"tran 0.1n {LONG_STOP_US:g}u\n")
+    body = run_on.sub(f"tran 0.1n {LONG_STOP_US:g}u\n", body)
     body = re.sub(r"^\.include (?!/)", ".include ../../benches/", body, flags=re.MULTILINE)
     title, rest = top.split("\n", 1)
     text = (f"{title}, run on to {LONG_STOP_US:g} us for the load sweep\n"
@@ -80,7 +82,7 @@ def drift(wave, start, stop):
 def steady_checks(point, run):
     """Drift across the judged window and the load current that the run really drew."""
     wave = rawfile.read(os.path.join(run, "steady.raw"))
-    start, stop = BENCHES[point["range"]][2]
+    start, stop = BENCHES[point["range"]][2] or steady_window(wave.time)
     point["drift_mv"] = drift(wave, start, stop)
     point["drift_sign_off_mv"] = drift(wave, *STEADY_WINDOW)
     point["load_ua"] = 1e6 * power.average(wave.time, wave.vector("i(vld)"), start, stop)
@@ -241,7 +243,7 @@ def main():
 
 def post():
     """The post step of the lo bench, over the window at the end of the longer run."""
-    ledrail.post.STEADY_WINDOW = LONG_WINDOW
+    ledrail.post.BENCHES["lo"] = functools.partial(ledrail.post.steady, window=LONG_WINDOW)
     return ledrail.post.main(["lo"])
 
 

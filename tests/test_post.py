@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from ledrail import LedrailError
@@ -74,3 +75,11 @@ def test_cpu_time_needs_its_line(tmp_path):
     log.write_text("no analysis here\n")
     with pytest.raises(LedrailError, match="rusage time"):
         cpu_seconds(str(log), each_run=True)
+
+
+def test_steady_window_follows_where_the_deck_stopped():
+    from ledrail.post import STEADY_RUN_ON, STEADY_WINDOW, steady_window
+    assert steady_window(np.linspace(0, 0.60003e-6, 7)) == STEADY_WINDOW
+    assert steady_window(np.linspace(0, 1.0e-6, 7)) == STEADY_RUN_ON
+    with pytest.raises(LedrailError, match="stops at 0.5 us"):
+        steady_window(np.linspace(0, 0.5e-6, 7))

@@ -140,7 +140,8 @@ about 91 minutes. The CPU time is the user and system time of every
 process that `.ci/run` started, which it prints at the end, and each configuration's log ends
 with its own wall and CPU time. The benches now run only as long as their figures need: the
 restart decks stop about 0.8 us after the release, the parked-under-load deck stops CLK while it
-is parked, the steady benches start from a settled state and are judged over 0.2 to 0.6 us, the
+is parked, the steady benches start from a settled state and are judged over 0.2 to 0.6 us (a run
+that has not settled by then runs on, once, to 1 us and is judged over 0.6 to 1.0 us), the
 start-up bench runs 3 us at a 0.5 ns ceiling, and the whole-pump decks use the KLU solver
 (`doc/failures.rst`, CI past its CPU budget). The control's 324 transistors are still most of
 every whole-pump bench's cost.
