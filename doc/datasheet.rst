@@ -10,8 +10,8 @@ or channel sees more than one supply in steady state. The pump is clocked at 50 
 two equal slices. RNG runs both (high range, 100 uA) or one (low range, 20 uA). The flying
 capacitors, the V2 reservoir and the 40 pF output capacitor are part of the IP.
 
-Every figure below names the run that made it. "CI run 11" is `.ci/run` in a fresh clone of
-commit fcf5d56, with the core drawn, extracted by signoff and simulated in place of its schematic,
+Every figure below names the run that made it. "CI run 13" is `.ci/run` in a fresh clone of
+commit 7b54df8, with the core drawn, extracted by signoff and simulated in place of its schematic,
 the other analog blocks as schematics and the control logic as the transistors of its routed
 netlist. "CI run 7" is the same on commit 3c64e25, before the phase generator's keepers.
 Model figures come from `make model CORNER=...` on commit c420f9c, and they are marked
@@ -84,7 +84,7 @@ VSS, and the discharge block brings OUT to V2 and V2 to VDD.
 Electrical characteristics
 --------------------------
 
-All rows are on transistors with the extracted core (CI run 11). A row marked 1.08 V runs every
+All rows are on transistors with the extracted core (CI run 13). A row marked 1.08 V runs every
 corner at VDD 1.08 V.
 
 .. list-table::
@@ -128,9 +128,9 @@ corner at VDD 1.08 V.
      -
    * - Rise from zero to 90% under 100 uA
      - at most 3 us
-     - 0.86 us
-     - 1.26 us
-     - 0.65 us
+     - 0.88 us
+     - 1.27 us
+     - 0.66 us
    * - Efficiency at 100 uA
      - at least 60%
      - 64.5%
@@ -144,7 +144,7 @@ corner at VDD 1.08 V.
    * - Worst \|Vgs\|, \|Vgd\|, \|Vds\| of the pump's devices over VDD
      - at most 1.1
      - 1.075
-     - 1.077
+     - 1.086
      - 1.084
    * - Worst of the phase generator's devices over VDD
      - at most 1.1
@@ -193,10 +193,10 @@ Start-up
 
 .. image:: startup.png
 
-VDD ramps from zero in 0.2 us with EN low, and EN rises at 0.3 us under a 100 uA load (CI run 11,
+VDD ramps from zero in 0.2 us with EN low, and EN rises at 0.3 us under a 100 uA load (CI run 13,
 ``startup`` bench). Before EN rises the bypasses hold OUT about two thresholds below VDD.
 After the 8 clocks of rest the soft start lifts the plate swing to about one NMOS threshold and
-ramps it to VDD, and OUT reaches 90% of its final value 0.86 / 1.26 / 0.65 us after EN rises at
+ramps it to VDD, and OUT reaches 90% of its final value 0.88 / 1.27 / 0.66 us after EN rises at
 tt / slow / fast. The final value is OUT's mean over 2.6 to 3.0 us.
 
 Ripple
@@ -286,7 +286,7 @@ to 2.91 V.
 Efficiency and supply current
 -----------------------------
 
-At tt and 100 uA (CI run 11, ``hi`` bench) the pump draws 0.533 mW and delivers 0.344 mW, 64.5%.
+At tt and 100 uA (CI run 13, ``hi`` bench) the pump draws 0.533 mW and delivers 0.344 mW, 64.5%.
 The supply current splits by block as follows. The reverse charge through the cells' rails at
 the plate crossings is 220 fC per edge.
 
@@ -365,11 +365,11 @@ With EN held low the pump parks at once, and a load that keeps drawing pulls OUT
 and then under VDD. The current then reaches OUT through the bypasses and through the tripler's
 p+ junctions into the OUT n-well, which are the emitters of vertical PNPs into the substrate. The
 layout rings each OUT n-well with substrate ties. Every pump does this once it is disabled under
-load. The ``park_load`` bench of CI run 10 holds EN low for 2 us under 100 uA and then raises it.
+load. The ``park_load`` bench holds EN low for 2 us under 100 uA and then raises it.
 CLK stops from 0.29 us after EN falls until 0.21 us before it rises, which changes nothing in the
 parked pump, since RUN0 holds every phase output low.
 
-.. list-table:: EN held low for 2 us under 100 uA (CI run 11, ``park_load``)
+.. list-table:: EN held low for 2 us under 100 uA (CI run 13, ``park_load``)
    :header-rows: 1
 
    * - Figure
@@ -383,18 +383,18 @@ parked pump, since RUN0 holds every phase output low.
    * - junction current into the OUT n-well, peak / mean
      - 35.5 / 18.2 uA
      - 47.2 / 20.4 uA
-     - 27.2 / 12.2 uA
+     - 26.7 / 12.9 uA
    * - junction current into the V2 n-wells, peak / mean
      - 0.4 / 0.06 uA
      - 1.3 / 0.23 uA
-     - 1.3 / 0.28 uA
+     - 1.3 / 0.25 uA
    * - largest forward bias at the restart that follows
-     - 0.97 V
-     - 0.98 V
-     - 0.79 V
+     - 0.88 V
+     - 0.95 V
+     - 0.73 V
    * - worst stress of the pump's devices
      - 1.075 x VDD
-     - 1.077 x VDD
+     - 1.084 x VDD
      - 1.074 x VDD
 
 The rest of the load current reaches OUT through device channels, which the bench does not split
@@ -411,7 +411,7 @@ After an EN pulse the control holds the pump at rest for 8 clocks (165 to 176 ns
 while the discharge block returns the rails, and then the soft start ramps again. Every restart
 deck pulses EN low for 200 ns.
 
-.. list-table:: Restarts (CI run 11)
+.. list-table:: Restarts (CI run 13)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -420,31 +420,32 @@ deck pulses EN low for 200 ns.
      - largest forward bias (tt / slow / fast)
      - OUT - V2 at the release (tt / slow / fast)
    * - restart_p1, no load, EN falls in P1
-     - 1.075 / 1.077 / 1.084
-     - 0.35 / 0.43 / 0.37 V
+     - 1.075 / 1.083 / 1.084
+     - 0.35 / 0.43 / 0.24 V
      - 0.56 / 0.62 / 0.47 V
    * - restart_p2, no load, EN falls in P2
-     - 1.075 / 1.077 / 1.084
-     - 0.44 / 0.46 / 0.36 V
+     - 1.075 / 1.083 / 1.084
+     - 0.44 / 0.46 / 0.35 V
      - 0.56 / 0.62 / 0.48 V
    * - restart_lo, low range, 20 uA
-     - 1.075 / 1.077 / 1.084
-     - 0.44 / 0.46 / 0.39 V
-     - 0.53 / 0.55 / 0.45 V
+     - 1.075 / 1.086 / 1.084
+     - 0.44 / 0.46 / 0.36 V
+     - 0.52 / 0.55 / 0.45 V
    * - restart_bleed, EN raised in the low range while the rails return, then RNG high
-     - 1.074 / 1.077 / 1.084
-     - 0.44 / 0.46 / 0.39 V
-     - 0.54 / 0.61 / 0.44 V
+     - 1.075 / 1.085 / 1.084
+     - 0.44 / 0.46 / 0.35 V
+     - 0.54 / 0.60 / 0.44 V
    * - restart_load_p1, 100 uA
-     - 1.075 / 1.077 / 1.074
-     - 0.59 / 0.95 / 0.57 V
-     - 0.18 / -0.09 / 0.24 V
+     - 1.075 / 1.084 / 1.074
+     - 0.58 / 0.95 / 0.39 V
+     - 0.17 / -0.09 / 0.24 V
    * - restart_load_p2, 100 uA
-     - 1.075 / 1.077 / 1.075
-     - 0.57 / 0.95 / 0.55 V
+     - 1.075 / 1.082 / 1.075
+     - 0.57 / 0.95 / 0.35 V
      - 0.20 / -0.06 / 0.25 V
 
-At no load the restarts meet both bounds at every corner. Under 100 uA they do not: while the
+At no load the restarts meet both bounds at every corner. Under 100 uA they do not at tt and
+slow, and meet them at fast: while the
 pump rests the load draws on OUT alone, the parked flying nodes forward-bias the OUT n-well, and
 the first edges after the release push their charge into OUT through the junctions. These rows
 stand as out of reach after three recorded attempts (`doc/failures.rst`, section Forward bias
@@ -458,7 +459,7 @@ The worst \|Vgs\|, \|Vgd\| and \|Vds\| of each device class over the ``stress`` 
 zero under 100 uA, range changes at 100 and 20 uA, power-down), and the highest junction-to-
 substrate voltage (drain or source of an NMOS, n-well of a PMOS). The forward column covers the
 whole deck, the VDD ramp before EN rises included, which the forward-bias rows leave out.
-Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
+Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 13.
 
 .. list-table:: Stress map at tt (VDD 1.20 V)
    :header-rows: 1
@@ -492,34 +493,34 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 22
      - 1.255
      - 1.254
-     - 1.239
+     - 1.240
      - 1.045
      - 3.586
-     - 0.155
+     - 0.153
    * - core (extracted: tripler cells and drivers), PMOS
      - 28
      - 1.254
      - 1.254
-     - 1.220
+     - 1.219
      - 1.045
      - 3.561
-     - 0.264
+     - 0.311
    * - discharge, NMOS
-     - 7
-     - 1.244
-     - 1.238
-     - 1.244
-     - 1.036
-     - 3.573
-     - 0.089
-   * - discharge, PMOS
      - 9
-     - 1.235
-     - 1.238
-     - 1.240
-     - 1.033
-     - 3.561
-     - 0.615
+     - 1.244
+     - 1.244
+     - 1.244
+     - 1.037
+     - 3.578
+     - 0.209
+   * - discharge, PMOS
+     - 15
+     - 1.287
+     - 1.241
+     - 1.248
+     - 1.073
+     - 3.568
+     - 0.319
    * - doubler cells, NMOS
      - 6
      - 1.204
@@ -535,7 +536,7 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 1.195
      - 1.004
      - 2.390
-     - 0.321
+     - 0.348
    * - doubler drivers, NMOS
      - 8
      - 1.255
@@ -543,12 +544,12 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 1.234
      - 1.045
      - 1.234
-     - 0.113
+     - 0.111
    * - doubler drivers, PMOS
      - 8
      - 1.254
      - 1.253
-     - 1.222
+     - 1.223
      - 1.045
      - 1.200
      - 0.034
@@ -567,7 +568,7 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 1.266
      - 1.055
      - 1.200
-     - 0.120
+     - 0.117
    * - soft start, NMOS
      - 8
      - 1.289
@@ -575,7 +576,7 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 1.289
      - 1.074
      - 1.289
-     - 0.059
+     - 0.058
    * - soft start, PMOS
      - 7
      - 1.228
@@ -625,26 +626,26 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 28
      - 1.136
      - 1.139
-     - 1.105
+     - 1.107
      - 1.054
      - 3.207
-     - 0.429
+     - 0.470
    * - discharge, NMOS
-     - 7
-     - 1.115
-     - 1.114
-     - 1.155
-     - 1.069
-     - 3.224
-     - 0.119
-   * - discharge, PMOS
      - 9
-     - 1.113
-     - 1.114
-     - 1.134
-     - 1.050
-     - 3.207
-     - 0.636
+     - 1.115
+     - 1.118
+     - 1.149
+     - 1.064
+     - 3.226
+     - 0.328
+   * - discharge, PMOS
+     - 15
+     - 1.152
+     - 1.118
+     - 1.171
+     - 1.084
+     - 3.215
+     - 0.388
    * - doubler cells, NMOS
      - 6
      - 1.092
@@ -652,7 +653,7 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 1.092
      - 1.011
      - 2.172
-     - 0.001
+     - 0.002
    * - doubler cells, PMOS
      - 4
      - 1.075
@@ -660,7 +661,7 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 1.075
      - 1.009
      - 2.151
-     - 0.367
+     - 0.371
    * - doubler drivers, NMOS
      - 8
      - 1.140
@@ -668,7 +669,7 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 1.125
      - 1.055
      - 1.125
-     - 0.108
+     - 0.104
    * - doubler drivers, PMOS
      - 8
      - 1.144
@@ -684,7 +685,7 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 1.174
      - 1.087
      - 1.174
-     - 0.082
+     - 0.084
    * - phase generator, PMOS
      - 64
      - 1.162
@@ -703,9 +704,9 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 0.059
    * - soft start, PMOS
      - 7
-     - 1.105
+     - 1.104
      - 1.162
-     - 1.113
+     - 1.112
      - 1.076
      - 1.080
      - 0.083
@@ -742,34 +743,34 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 22
      - 1.431
      - 1.431
-     - 1.361
+     - 1.362
      - 1.084
      - 3.933
-     - 0.136
+     - 0.132
    * - core (extracted: tripler cells and drivers), PMOS
      - 28
      - 1.431
      - 1.431
-     - 1.334
+     - 1.333
      - 1.084
      - 3.913
-     - 0.218
+     - 0.222
    * - discharge, NMOS
-     - 7
-     - 1.367
-     - 1.360
-     - 1.367
-     - 1.036
-     - 3.921
-     - 0.017
-   * - discharge, PMOS
      - 9
-     - 1.355
-     - 1.360
+     - 1.368
+     - 1.368
+     - 1.368
+     - 1.036
+     - 3.923
+     - 0.077
+   * - discharge, PMOS
+     - 15
+     - 1.403
      - 1.363
-     - 1.032
-     - 3.913
-     - 0.595
+     - 1.363
+     - 1.063
+     - 3.917
+     - 0.160
    * - doubler cells, NMOS
      - 6
      - 1.316
@@ -785,7 +786,7 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 1.316
      - 0.999
      - 2.630
-     - 0.346
+     - 0.363
    * - doubler drivers, NMOS
      - 8
      - 1.358
@@ -793,7 +794,7 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 1.346
      - 1.052
      - 1.346
-     - 0.111
+     - 0.108
    * - doubler drivers, PMOS
      - 8
      - 1.390
@@ -806,10 +807,10 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 56
      - 1.380
      - 1.389
-     - 1.365
+     - 1.364
      - 1.052
      - 1.380
-     - 0.071
+     - 0.070
    * - phase generator, PMOS
      - 64
      - 1.373
@@ -825,7 +826,7 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 11.
      - 1.382
      - 1.047
      - 1.382
-     - 0.052
+     - 0.051
    * - soft start, PMOS
      - 7
      - 1.343
@@ -851,7 +852,7 @@ through the kit's stock OpenROAD flow, and the whole-pump benches simulate the t
 routed netlist, with the flow's port buffers, clock tree and one hold buffer. Through them run0
 and run1 leave about 411 ps after CLK rises at tt, 200 ps later than from the plain synthesis.
 
-.. list-table:: Control logic (CI run 11)
+.. list-table:: Control logic (CI run 13)
    :header-rows: 1
 
    * - Figure
@@ -885,7 +886,7 @@ Area
 
 The core is drawn (`make layout`): 226.985 um by 134.585 um, 0.0306 mm2, with its four flying
 capacitors as 4.5 pF units in a common-centroid array and the OUT n-wells ringed by substrate
-ties. It is DRC clean in the kit's deck and matches its schematic in LVS (CI run 11). The other
+ties. It is DRC clean in the kit's deck and matches its schematic in LVS (CI run 13). The other
 blocks are not drawn. Their capacitors alone take 0.078 mm2 of cap_cmim (four 9 pF doubler
 halves, the 22 pF V2 reservoir, the 40 pF output capacitor and the 20 pF VDRV reservoir), so the
 whole IP is estimated at about 0.11 to 0.12 mm2. The routed control is 521 um2 of cells in a

@@ -131,7 +131,10 @@ Everything else is the hand estimate of the review.
        0.57 V at tt / slow / fast in CI run 4, 0.88 V at tt in CI run 1): while the pump
        rests the load draws on OUT alone, the parked flying nodes forward-bias the OUT n-well,
        and the first edges push their charge into OUT through the junctions. See
-       ``doc/failures.rst`` and ``signoff/pending``.
+       ``doc/failures.rst`` and ``signoff/pending``. CI run 13 (commit 7b54df8, the discharge
+       wells on the higher rail and the OUT latch held in the park): 0.58 / 0.95 / 0.39 V from
+       P1 and 0.57 / 0.95 / 0.35 V from P2, met at fast only, and 0.88 / 0.95 / 0.73 V after 2 us
+       parked under 100 uA; the start-up from zero under 100 uA 0.44 / 0.47 / 0.36 V, met.
    * - R11
      - The falling plate led the rising one by about 150 ps, and about 0.8 pC per edge flowed
        back out of OUT and out of V2.
