@@ -320,7 +320,7 @@ Every PMOS of the block sits in an n-well that follows the higher of its two rai
 its junctions is forward-biased while OUT lies under V2 or V2 under VDD, as at a start-up under
 load.
 
-.. list-table:: Bleed-down after EN falls, high range, no load, CLK stopped (make off on commit 97adc90, transistors)
+.. list-table:: Bleed-down after EN falls, high range, no load, CLK stopped (make off on commit 79af15e, transistors)
    :header-rows: 1
 
    * - Figure
@@ -328,21 +328,21 @@ load.
      - slow
      - fast
    * - OUT before EN falls
-     - 3.561 V
+     - 3.560 V
      - 3.206 V
      - 3.911 V
    * - OUT within 10 mV of VDD
      - 731 us
-     - 977 us
-     - 363 us
+     - 976 us
+     - 355 us
    * - V2 within 10 mV of VDD
      - 603 us
-     - 826 us
-     - 306 us
+     - 825 us
+     - 299 us
    * - worst stress, pump devices
-     - 1.074 x VDD
-     - 1.077 x VDD
-     - 1.084 x VDD
+     - 1.075 x VDD
+     - 1.080 x VDD
+     - 1.083 x VDD
    * - worst stress, all devices (the control's flip-flops at the EN fall)
      - 1.328 x VDD
      - 1.418 x VDD

@@ -70,8 +70,8 @@ Everything else is the hand estimate of the review.
        bench.
      - ``out_v2_rest_v`` and ``v2_vdd_rest_v`` at each release (0.47 V and 0.44 V at tt after
        the power-down of the ``stress`` bench, CI run 4). ``make off`` runs the bleed-down with
-       the clock stopped to 2 ms: OUT within 10 mV of VDD after 731 / 977 / 363 us at tt / slow /
-       fast, pump devices at most 1.084 VDD (commit 97adc90).
+       the clock stopped to 2 ms: OUT within 10 mV of VDD after 731 / 976 / 355 us at tt / slow /
+       fast, pump devices at most 1.083 VDD (commit 79af15e; 731 / 977 / 363 us on commit 97adc90).
    * - R6
      - The CPU budget was half the real cost.
      - medium
