@@ -381,7 +381,9 @@ Attempt 4 met the start-up row (``forward_stress``) and showed that what is left
 a restart or a park comes from the tripler's output PMOS alone, but it failed the pump's stress
 in the park and was returned. Attempt 5 keeps its wells and holds the latch node that failed,
 so the start-up row is met. The rows after a restart or a park under 100 uA stay on the pending
-list as out of reach, with attempts 1, 3 and 4 as their records in ``signoff/ledrail.toml``.
+list as out of reach, with three of these attempts each as their records in
+``signoff/ledrail.toml`` (files in ``doc/attempts``): 1, 2 and 3 with the shorter count for the
+pulses, and 3 with the floor alone, 3 with the shorter count and 4 for the park.
 
 Phase generator stack nodes past 1.1 VDD
 ----------------------------------------
