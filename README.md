@@ -60,8 +60,10 @@ supply current by block.
 
 The figures come from CI run 13: `.ci/run` in a fresh clone of commit 7b54df8 on 2026-12-26, with
 an empty HOME, the core drawn, extracted by signoff and simulated in place of its schematic in
-every whole-pump bench, and the control logic as the transistors of its routed netlist. Both
-sign-off runs ended `SIGNOFF OPEN`, with only the rows of `signoff/pending` failed. Corners are
+every whole-pump bench, and the control logic as the transistors of its routed netlist. CI run
+14, the same on commit 766bf4b, gave every row value the same, and both of its sign-off runs
+ended `SIGNOFF OPEN`, with only the rows of `signoff/pending` failed (CI run 13's ledrail run
+ended `SIGNOFF FAIL` on the predriver fault, below). Corners are
 tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res wcs, cap bcs) and fast (ff, 1.32 V, 125 C, res
 bcs, cap wcs). A row marked at 1.08 V runs each corner at VDD 1.08 V. Every figure is on the
 transistors with the extracted core and the other analog blocks as schematics, except the
@@ -115,7 +117,7 @@ since the discharge block's wells follow the higher of their rails and one NMOS 
 latch in the park under load (fifth attempt, `doc/failures.rst`); the fourth attempt, the wells
 alone, overstressed that latch (CI run 9, below).
 
-The planted faults are caught in CI run 11: the doubler's n-wells on VDD by vout_hi, the rest
+The planted faults are caught in CI run 14 (commit 766bf4b): the doubler's n-wells on VDD by vout_hi, the rest
 count that no longer waits for the synchroniser (`tests/faults/rest_count_ungated.patch`) by
 ctrl_bench, the predriver drawn with 1.3 um channels (`tests/faults/predriver_long_channel.patch`)
 by efficiency, and the drawn core's supply rails too close (`tests/faults/in_rails_close.patch`) by
@@ -138,10 +140,11 @@ unsettled).
 | CI run 11 | fcf5d56 | 1674 s (core 164 s, ledrail 1619 s) | 181.4 min |
 | CI run 12, documents only changed since CI run 11 | ba1147d | 1653 s (core 182 s, ledrail 1589 s) | 181.2 min |
 | CI run 13, `SIGNOFF FAIL` (faults: the predriver fault's run judged not settled) | 7b54df8 | 1553 s (core 165 s, ledrail 1501 s) | 171.2 min |
+| CI run 14 | 766bf4b | 1508 s (core 162 s, ledrail 1454 s) | 164.5 min |
 
-CI runs 9 to 13 used 8 cores with no other simulation beside them, and runs 10 to 12 gave the
-same row values to every digit that signoff prints. At 181 CPU minutes a 2-core machine needs
-about 91 minutes. The CPU time is the user and system time of every
+CI runs 9 to 14 used 8 cores with no other simulation beside them. Runs 10 to 12 gave the same
+row values to every digit that signoff prints, and so did runs 13 and 14 with each other. At 165
+to 181 CPU minutes a 2-core machine needs about 83 to 91 minutes. The CPU time is the user and system time of every
 process that `.ci/run` started, which it prints at the end, and each configuration's log ends
 with its own wall and CPU time. The benches now run only as long as their figures need: the
 restart decks stop about 0.8 us after the release, the parked-under-load deck stops CLK while it
