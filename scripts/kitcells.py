@@ -189,15 +189,16 @@ def simulate(cell, corner, clear):
     run["faults"] += faults
     if point:
         run["folder"] = point
-    for path in [os.path.join(point, log) for log in ("run.log", "post.log")] if point else []:
-        if not os.path.exists(path):
-            continue
-        with open(path, errors="replace") as handle:
-            for line in handle:
-                match = re.match(r"(clock|clear_high|clear_low): (\S+) \|(v\w\w)\| .*?, ([-+][0-9.]+ ns from [A-Z_]+ \w+),",
-                                 line)
-                if match:
-                    run["devices"][match[1]] = (f"{match[2]} {match[3]}", match[4])
+        for log in ("run.log", "post.log"):
+            path = os.path.join(point, log)
+            if not os.path.exists(path):
+                continue
+            with open(path, errors="replace") as handle:
+                for line in handle:
+                    match = re.match(r"(clock|clear_high|clear_low): (\S+) \|(v\w\w)\| .*?, ([-+][0-9.]+ ns from [A-Z_]+ \w+),",
+                                     line)
+                    if match:
+                        run["devices"][match[1]] = (f"{match[2]} {match[3]}", match[4])
     run["faults"] += verdict_faults(done, rf"kitcell {corner}[ :]", run["faults"])
 
     names = [name for name, _ in WINDOWS if clear or name == "clock"]

@@ -13,7 +13,7 @@ import tomllib
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
 import ledrail.post  # noqa: E402
-from crossings import SweepError, list_table, read_values, tree_state, verdict_faults  # noqa: E402
+from crossings import SweepError, list_table, read_point, tree_state, verdict_faults  # noqa: E402
 from ledrail import LedrailError, power, rawfile  # noqa: E402
 from ledrail.post import STEADY_WINDOW, steady_window  # noqa: E402
 
@@ -104,18 +104,10 @@ def simulate(corner, bench, load):
              "command": " ".join(words), "seconds": time.monotonic() - start, "faults": []}
 
     # Run folder and figures
-    runs = os.path.join(path, "spec", BENCHES[bench][1])
-    found = sorted(os.listdir(runs)) if os.path.isdir(runs) else []
-    figures = {}
-    if len(found) != 1:
-        point["faults"].append(f"expected one run folder under {runs}, found {len(found)}")
-    else:
-        point["run"] = os.path.join(runs, found[0])
-        for log in ("run.log", "post.log"):
-            if os.path.exists(os.path.join(point["run"], log)):
-                figures |= read_values(os.path.join(point["run"], log))
-            else:
-                point["faults"].append(f"{point['run']}/{log} is missing")
+    run, figures, faults = read_point(path, BENCHES[bench][1], ("run.log", "post.log"))
+    point["faults"] += faults
+    if run:
+        point["run"] = run
 
     # Verdict of signoff sim; rows such as the efficiency at light load miss, which is no fault here
     point["faults"] += verdict_faults(done, rf"{BENCHES[bench][1]} {corner['name']} ", [])
