@@ -605,3 +605,10 @@ time. CI run 9 (commit 804bac7) took 1834 s and 196.7 CPU minutes, still a minut
 time on 8 cores, so the stress deck's power-down window was cut from 0.58 to 0.38 us and the
 bleed restart's tail by 0.1 us, where every figure had already reached its worst in that run.
 CI run 10 (commit b158302) then took 1538 s and 169.3 CPU minutes.
+
+Not closed. CI runs 13 to 15 took 1508 to 1581 s and 164.5 to 177.9 CPU minutes, but runs 16
+and 17 (commit e8b9f86, the same decks and row values as run 15) took 2174 and 1934 s and 206.9
+and 196.0 CPU minutes: the ``hi`` bench at tt used 180 s of CPU in run 16 against 123 s in run
+15, and over run 17 the host took back about 10% of the 8 cores as steal time. With about 20
+CPU minutes to spare on a quiet host, the budget holds only there; the next cuts are still to
+be made, before the regulated benches are added.
