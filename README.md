@@ -144,14 +144,16 @@ unsettled).
 | CI run 15, documents only changed since CI run 14 | b6ab52e | 1581 s (core 142 s, ledrail 1533 s) | 177.9 min |
 | CI run 16, past both budgets on a host that ran the same decks 25 to 50% slower | e8b9f86 | 2174 s (core 210 s, ledrail 2106 s) | 206.9 min |
 | CI run 17, the same commit, past the wall budget | e8b9f86 | 1934 s (core 214 s, ledrail 1850 s) | 196.0 min |
+| CI run 18, documents only changed since CI run 17 | 4a1b102 | 1583 s (core 181 s, ledrail 1504 s) | 173.0 min |
 
-CI runs 9 to 17 used 8 cores with no other simulation beside them. Runs 10 to 12 gave the same
-row values to every digit that signoff prints, and so did runs 13 to 17 with each other. At 165
+CI runs 9 to 18 used 8 cores with no other simulation beside them. Runs 10 to 12 gave the same
+row values to every digit that signoff prints, and so did runs 13 to 18 with each other. At 165
 to 181 CPU minutes a 2-core machine needs about 83 to 91 minutes. Runs 16 and 17 (real 36 min
 14 s and 32 min 14 s, user 205 min 28 s and 194 min 44 s from `time`) missed the 30-minute
 budget and run 16 the 200-minute one as well, with the same decks as run 15: the `hi` bench at tt
 took 180 s of CPU in run 16 against 123 s in run 15, and in run 17 the host took back about 10%
-of the 8 cores (steal time in /proc/stat over the run). The budgets therefore hold on a quiet
+of the 8 cores (steal time in /proc/stat over the run). Run 18 (real 26 min 23 s, user 171 min
+51 s), with about 2% steal, was back within both. The budgets therefore hold on a quiet
 host only, with about 20 CPU minutes to spare, and the regulated benches still need their room. The CPU time is the user and system time of every
 process that `.ci/run` started, which it prints at the end, and each configuration's log ends
 with its own wall and CPU time. The benches now run only as long as their figures need: the
