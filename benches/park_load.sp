@@ -6,7 +6,7 @@ ledrail restart, EN held low for 2 us under 100 uA, then raised
 .control
 set num_threads=1
 option reltol=1e-4 method=gear klu
-tran 0.1n 3.3u 0 0.5n
+tran 0.1n 2.9u 0 0.5n
 write stress.raw
 rusage time
 .endc

@@ -1,10 +1,12 @@
 * Restart testbench body, included by the restart decks with their own parameters:
 * range, iload (uA), ten (EN falls, s), tlow (EN low, s)
-* EN falls 0.31 us (P1) or 0.32 us (P2) into the run. The high-range decks stop about 0.8 us
-* after the release, where DONE changes nothing; run on to 1.9 us after the release, every
-* worst figure of restart_p1 at fast and of restart_load_p1 at slow came before 0.1 us after
-* the release. restart_lo runs on to 2 us, past DONE (1.58 us at tt, 1.53 us at fast) and
-* slice 1's entry into its hold.
+* EN falls 0.31 us (P1) or 0.32 us (P2) into the run. The high-range decks stop at 1.1 us, about
+* 0.4 us after the release (run0 rising), where DONE changes nothing: run on to 1.9 us after the
+* release, every worst figure of restart_p1 at fast and of restart_load_p1 at slow came before
+* 0.1 us after it, and CI run 15's runs of the four decks, cut at 1.1 us instead of 1.5 us, gave
+* every figure that a row reads the same at every corner. park_load stops 0.4 us after its
+* release too (2.9 us; the same check against 3.3 us). restart_lo runs on to 1.8 us, past DONE
+* (1.47 to 1.58 us at the three corners) and slice 1's entry into its hold (1.49 to 1.59 us).
 .include ../spice/core.sp
 .include ../spice/ledrail.sp
 .include fixture.sp

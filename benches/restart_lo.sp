@@ -7,7 +7,7 @@ set num_threads=1
 * At tt this run stopped on a timestep too small at the clock input near the end of the ramp;
 * a 1 Tohm shunt on every node lets it through and loads no node measurably
 option reltol=1e-4 method=gear rshunt=1e12 klu
-tran 0.1n 2.0u 0 0.5n
+tran 0.1n 1.8u 0 0.5n
 write stress.raw
 rusage time
 .endc

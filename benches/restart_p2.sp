@@ -5,7 +5,7 @@ ledrail restart, EN low for 200 ns from inside P2, high range, no load
 .control
 set num_threads=1
 option reltol=1e-4 method=gear klu
-tran 0.1n 1.5u 0 0.5n
+tran 0.1n 1.1u 0 0.5n
 write stress.raw
 rusage time
 .endc
