@@ -4,9 +4,11 @@
 * 0.4 us after the release (run0 rising), where DONE changes nothing: run on to 1.9 us after the
 * release, every worst figure of restart_p1 at fast and of restart_load_p1 at slow came before
 * 0.1 us after it, and CI run 15's runs of the four decks, cut at 1.1 us instead of 1.5 us, gave
-* every figure that a row reads the same at every corner. park_load stops 0.4 us after its
-* release too (2.9 us; the same check against 3.3 us). restart_lo runs on to 1.8 us, past DONE
-* (1.47 to 1.58 us at the three corners) and slice 1's entry into its hold (1.49 to 1.59 us).
+* every figure that a row reads the same at every corner but one: restart_load_p2's ratio_phase at
+* tt, 1.05473 against 1.05484 (a phase generator peak 0.13 mV higher after 1.1 us). park_load
+* stops 0.4 us after its release too (2.9 us; every such figure the same against 3.3 us).
+* restart_lo runs on to 1.8 us, past DONE (1.47 to 1.58 us at the three corners) and slice 1's
+* entry into its hold (1.49 to 1.59 us).
 .include ../spice/core.sp
 .include ../spice/ledrail.sp
 .include fixture.sp

@@ -78,7 +78,9 @@ Everything else is the hand estimate of the review.
      - Tight initial states, a 0.5 ns ceiling in the stress decks, stress events in separate
        decks side by side, faults aimed at short benches.
      - Every bench prints ``devices`` and ``cpu_s``, and CI prints each configuration's wall and
-       CPU time and its own total. CI run 10 (commit b158302): 1538 s of wall time and 169.3 CPU minutes on 8 cores (README).
+       CPU time and its own total. CI run 10 (commit b158302): 1538 s of wall time and 169.3 CPU
+       minutes on 8 cores; CI run 19 (commit 5506def), with the restart decks cut short: 1406 s and
+       152.0 CPU minutes (README).
    * - R7
      - Steady-state stress is already about 1.05 VDD, leaving 5% for edge overshoot.
      - medium
@@ -167,7 +169,8 @@ Everything else is the hand estimate of the review.
      - CI wall time and each configuration's wall and CPU time, printed by ``.ci/run`` and
        recorded in the README. CI run 4 took 45 minutes and a run of commit 6b32bf2 took 2890 s
        and 292 CPU minutes. The decks now run only as long as their figures need
-       (``doc/failures.rst``, CI past its CPU budget), and CI run 10 (commit b158302) took 1538 s and 169.3 CPU minutes.
+       (``doc/failures.rst``, CI past its CPU budget), and CI run 10 (commit b158302) took 1538 s and
+       169.3 CPU minutes, CI run 19 (commit 5506def) 1406 s and 152.0 CPU minutes.
    * - R14
      - A pump parked under load forward-biases its p+ into the OUT n-well once OUT falls under V2.
      - medium
@@ -264,10 +267,10 @@ Everything else is the hand estimate of the review.
      - One chained regulated deck per corner and range, the REG-high stress limited to a
        start-up and one restart, the offset's mismatch on a block bench, the full matrix as a
        make target, and the open-loop group shrunk first.
-     - The open-loop group, first: CI run 10 (commit b158302) took 1538 s and 169.3 CPU minutes
-       on 8 cores, against 2890 s and 292 CPU minutes before, which leaves about 30 CPU minutes
-       for the regulated benches. Still to be covered: the regulated benches, which are not built
-       yet.
+     - The open-loop group, first: CI run 19 (commit 5506def) took 1406 s and 152.0 CPU minutes
+       on 8 cores, against 2890 s and 292 CPU minutes before (CI run 10, commit b158302: 1538 s
+       and 169.3), which leaves about 48 CPU minutes for the regulated benches. Still to be
+       covered: the regulated benches, which are not built yet.
 
 Mismatch
 --------

@@ -606,9 +606,15 @@ time on 8 cores, so the stress deck's power-down window was cut from 0.58 to 0.3
 bleed restart's tail by 0.1 us, where every figure had already reached its worst in that run.
 CI run 10 (commit b158302) then took 1538 s and 169.3 CPU minutes.
 
-Not closed. CI runs 13 to 15 took 1508 to 1581 s and 164.5 to 177.9 CPU minutes, but runs 16
-and 17 (commit e8b9f86, the same decks and row values as run 15) took 2174 and 1934 s and 206.9
-and 196.0 CPU minutes: the ``hi`` bench at tt used 180 s of CPU in run 16 against 123 s in run
-15, and over run 17 the host took back about 10% of the 8 cores as steal time. With about 20
-CPU minutes to spare on a quiet host, the budget holds only there; the next cuts are still to
-be made, before the regulated benches are added.
+CI runs 13 to 15 took 1508 to 1581 s and 164.5 to 177.9 CPU minutes, but runs 16 and 17
+(commit e8b9f86, the same decks and row values as run 15) took 2174 and 1934 s and 206.9 and
+196.0 CPU minutes: the ``hi`` bench at tt used 180 s of CPU in run 16 against 123 s in run 15,
+and over run 17 the host took back about 10% of the 8 cores as steal time. With about 20 CPU
+minutes to spare on a quiet host, the budget held there only. The restart decks then stopped at
+1.1 us, about 0.4 us after the release, ``park_load`` at 2.9 us, ``restart_lo`` at 1.8 us and the
+bleed restart at 2.2 us: the waveforms of CI run 15, cut at those times, gave every figure that
+a row reads the same at every corner but ``restart_load_p2``'s ratio_phase at tt (1.05473
+against 1.05484, a phase generator peak after 1.1 us, far under its 1.1 limit). CI run 19
+(commit 5506def) took 1406 s and 152.0 CPU minutes with 0.3% steal, with every row value that
+signoff prints the same as run 15's but that one, so a host 25% slower than this one still lands
+inside both budgets. The regulated benches need their own room on top of this.

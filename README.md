@@ -63,7 +63,10 @@ an empty HOME, the core drawn, extracted by signoff and simulated in place of it
 every whole-pump bench, and the control logic as the transistors of its routed netlist. CI run
 14, the same on commit 766bf4b, gave every row value the same, and both of its sign-off runs
 ended `SIGNOFF OPEN`, with only the rows of `signoff/pending` failed (CI run 13's ledrail run
-ended `SIGNOFF FAIL` on the predriver fault, below). Corners are
+ended `SIGNOFF FAIL` on the predriver fault, below). CI run 19, on commit 5506def with the
+restart decks cut short (CI time, below), gave every row value the same but one that signoff
+prints to five digits and this table to three: phase_restart_load_p2 at tt, 1.0547 against
+1.0548. Corners are
 tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res wcs, cap bcs) and fast (ff, 1.32 V, 125 C, res
 bcs, cap wcs). A row marked at 1.08 V runs each corner at VDD 1.08 V. Every figure is on the
 transistors with the extracted core and the other analog blocks as schematics, except the
@@ -145,24 +148,28 @@ unsettled).
 | CI run 16, past both budgets on a host that ran the same decks 25 to 50% slower | e8b9f86 | 2174 s (core 210 s, ledrail 2106 s) | 206.9 min |
 | CI run 17, the same commit, past the wall budget | e8b9f86 | 1934 s (core 214 s, ledrail 1850 s) | 196.0 min |
 | CI run 18, documents only changed since CI run 17 | 4a1b102 | 1583 s (core 181 s, ledrail 1504 s) | 173.0 min |
+| CI run 19, the restart decks cut short | 5506def | 1406 s (core 159 s, ledrail 1346 s) | 152.0 min |
 
-CI runs 9 to 18 used 8 cores with no other simulation beside them. Runs 10 to 12 gave the same
-row values to every digit that signoff prints, and so did runs 13 to 18 with each other. At 165
-to 181 CPU minutes a 2-core machine needs about 83 to 91 minutes. Runs 16 and 17 (real 36 min
-14 s and 32 min 14 s, user 205 min 28 s and 194 min 44 s from `time`) missed the 30-minute
-budget and run 16 the 200-minute one as well, with the same decks as run 15: the `hi` bench at tt
-took 180 s of CPU in run 16 against 123 s in run 15, and in run 17 the host took back about 10%
-of the 8 cores (steal time in /proc/stat over the run). Run 18 (real 26 min 23 s, user 171 min
-51 s), with about 2% steal, was back within both. The budgets therefore hold on a quiet
-host only, with about 20 CPU minutes to spare, and the regulated benches still need their room. The CPU time is the user and system time of every
-process that `.ci/run` started, which it prints at the end, and each configuration's log ends
-with its own wall and CPU time. The benches now run only as long as their figures need: the
-restart decks stop about 0.8 us after the release, the parked-under-load deck stops CLK while it
-is parked, the steady benches start from a settled state and are judged over 0.2 to 0.6 us (a run
-that has not settled by then runs on, once, to 1 us and is judged over 0.6 to 1.0 us), the
+CI runs 9 to 19 used 8 cores with no other simulation beside them. Runs 10 to 12 gave the same row
+values to every digit that signoff prints, and so did runs 13 to 18 with each other. At 165 to 181
+CPU minutes a 2-core machine needs about 83 to 91 minutes, and at run 19's 152 about 76. Runs 16
+and 17 (real 36 min 14 s and 32 min 14 s, user 205 min 28 s and 194 min 44 s from `time`) missed
+the 30-minute budget and run 16 the 200-minute one as well, with the same decks as run 15: the `hi`
+bench at tt took 180 s of CPU in run 16 against 123 s in run 15, and in run 17 the host took back
+about 10% of the 8 cores (steal time in /proc/stat over the run). Run 18 (real 26 min 23 s, user
+171 min 51 s), with about 2% steal, was back within both. Run 19 cut the restart decks to 0.4 us
+after the release and the bleed restart and the low-range restart by 0.2 us each (below), and took
+real 23 min 26 s, user 150 min 58 s, sys 1 min 1 s, with 0.3% steal: 48 CPU minutes and 6.6 minutes
+of wall time under the budgets on a quiet host, so a host 25% slower than this one still lands
+inside both. The regulated benches still need their own room. The CPU time is the user and system
+time of every process that `.ci/run` started, which it prints at the end, and each configuration's
+log ends with its own wall and CPU time. The benches now run only as long as their figures need:
+the restart decks stop about 0.4 us after the release, the parked-under-load deck stops CLK while
+it is parked, the steady benches start from a settled state and are judged over 0.2 to 0.6 us (a
+run that has not settled by then runs on, once, to 1 us and is judged over 0.6 to 1.0 us), the
 start-up bench runs 3 us at a 0.5 ns ceiling, and the whole-pump decks use the KLU solver
-(`doc/failures.rst`, CI past its CPU budget). The control's 324 transistors are still most of
-every whole-pump bench's cost.
+(`doc/failures.rst`, CI past its CPU budget). The control's 324 transistors are still most of every
+whole-pump bench's cost.
 
 The datasheet, `doc/datasheet.rst`, gives both ranges, output against load with the model beside
 the transistors, start-up, ripple, efficiency, the bleed-down, the parked-under-load behaviour,
