@@ -3,7 +3,7 @@
 * CONTROL AND PHASES
 XCTRL CLK EN RNG RUN0 RUN1 VDDL VSS ledrail_ctrl
 XPG CLK RUN0 RUN1 DONE P1_0 P2_0 P1_1 P2_1 VDDL VSS phasegen
-XSS RUN0 VDRV DONE VDDD VSS softstart
+XSS RUN0 VSS VDRV DONE GATE VDDD VSS softstart
 
 * DOUBLER STAGE
 XDA0 P1_0 BA0 VDRV VDDD VSS driver

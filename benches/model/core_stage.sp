@@ -9,7 +9,7 @@ Vph phase 0 pulse(0 1 5n 100p 100p 9.9n 20n)
 Bclk clks 0 V=v(vdd)*v(phase)
 Vrun run 0 {vdd}
 XPG clk run run done p1_0 p2_0 p1_1 p2_1 vddl 0 phasegen
-XSS run vdrv done vddd 0 softstart
+XSS run 0 vdrv done gate vddd 0 softstart
 XCDRV vdrv 0 cap_cmim w=115u l=115u
 
 * TRIPLER STAGE
@@ -27,7 +27,7 @@ RWO outc out 0.5
 
 .ic v(out)={v2 + 0.92*vdd} v(outc)={v2 + 0.92*vdd}
 + v(xcore.c0)={v2} v(xcore.d0)={v2 + 0.92*vdd} v(xcore.c1)={v2} v(xcore.d1)={v2 + 0.92*vdd}
-+ v(vdrv)={vdd} v(xss.gate)=0 v(done)={vdd}
++ v(vdrv)={vdd} v(gate)=0 v(done)={vdd}
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ Vph phase 0 pulse(0 1 5n 100p 100p 9.9n 20n)
 Bclk clks 0 V=v(vdd)*v(phase)
 Vrun run 0 {vdd}
 XPG clk run run done p1_0 p2_0 p1_1 p2_1 vddl 0 phasegen
-XSS run vdrv done vddd 0 softstart
+XSS run 0 vdrv done gate vddd 0 softstart
 XCDRV vdrv 0 cap_cmim w=115u l=115u
 
 * DOUBLER STAGE
@@ -43,7 +43,7 @@ RWC vdd vddc 0.5
 RWV v2d v2 0.5
 
 .ic v(v2)={v2} v(v2d)={v2} v(a0)={vdd} v(b0)={v2} v(a1)={vdd} v(b1)={v2}
-+ v(vdrv)={vdd} v(xss.gate)=0 v(done)={vdd}
++ v(vdrv)={vdd} v(gate)=0 v(done)={vdd}
 
 .control
 set num_threads=1
