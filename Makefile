@@ -63,7 +63,8 @@ build/extracted/core.spice: build/layout/core.gds spice/core.sp signoff/core.tom
 	signoff extract signoff/core.toml core
 
 # STRESS MONITOR NETS
-CELLS := build/ctrl/ledrail_ctrl.sp build/extracted/core.spice $(addprefix spice/,phasegen.sp softstart.sp driver.sp doubler.sp tripler.sp bleeder.sp discharge.sp)
+CELLS := build/ctrl/ledrail_ctrl.sp build/extracted/core.spice $(addprefix spice/,phasegen.sp softstart.sp driver.sp doubler.sp tripler.sp bleeder.sp discharge.sp \
+  erramp.sp divider.sp)
 stress-nets: build/stress/nets.save build/stress/junctions.save
 build/stress/nets.save: benches/stress.sp benches/fixture.sp spice/core.sp spice/ledrail.sp $(CELLS) scripts/stress_saves.py
 	$(PYTHON) scripts/stress_saves.py $@ benches/stress.sp $(CELLS)

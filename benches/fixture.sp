@@ -2,6 +2,8 @@
 Rclk clks clk 100
 Ren ens en 100
 Rrng rngs rng 100
+Rreg regs reg 100
+Rvref vrefs vref 100
 
 * LOAD
 * Holds its value above 0.2 V and falls to zero at 0 V, so it never drives OUT negative.
@@ -9,4 +11,4 @@ Rrng rngs rng 100
 Vld out ld 0
 Bload ld 0 I=v(iset)*1u*min(1, max(v(ld), 0)/0.2)
 
-Xdut clk en rng out vdd 0 ledrail
+Xdut clk en rng reg vref out vdd 0 ledrail

@@ -18,6 +18,8 @@ Vclk clks 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n {floor(ten/20n + 0.5)})
 Ven ens 0 pwl(0 {vdd} {ten} {vdd} {ten + 0.1n} 0)
 Vrng rngs 0 {vdd*range}
 Vset iset 0 {iload}
+Vreg regs 0 0          ; open loop
+Vvref vrefs 0 0.58
 
 .include steady.ic
 

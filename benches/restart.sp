@@ -25,6 +25,8 @@ Bclk clks 0 V=v(vdd)*v(phase)*(1 - (tlow >= 1u)*(time > ten + 0.29u)*(time < ten
 Ven ens 0 pwl(0 {vdd} {ten} {vdd} {ten + 0.1n} 0 {ten + tlow} 0 {ten + tlow + 0.1n} {vdd})
 Vrng rngs 0 {vdd*range}
 Vset iset 0 {iload}
+Vreg regs 0 0          ; open loop
+Vvref vrefs 0 0.58
 
 * Starts from the high-range state at 100 uA and moves towards its own load's level until EN falls
 .include steady.ic

@@ -18,6 +18,8 @@ Bclk clks 0 V=v(vdd)*v(phase)*v(cgate)
 Ven ens 0 pwl(0 {vdd} 0.32u {vdd} 0.3201u 0 0.62u 0 0.6201u {vdd})
 Vrng rngs 0 pwl(0 {vdd} 0.4u {vdd} 0.4001u 0 1.9u 0 1.9001u {vdd})
 Vset iset 0 0
+Vreg regs 0 0          ; open loop
+Vvref vrefs 0 0.58
 
 .param range=1
 .include steady.ic

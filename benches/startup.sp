@@ -12,6 +12,8 @@ Bclk clks 0 V=v(vdd)*v(phase)
 Ven ens 0 pwl(0 0 300n 0 300.1n {vdd})
 Vrng rngs 0 pwl(0 0 200n {vdd})
 Vset iset 0 {iload}
+Vreg regs 0 0          ; open loop
+Vvref vrefs 0 0.58
 
 .control
 set num_threads=1

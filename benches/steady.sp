@@ -7,6 +7,8 @@ Bclk clks 0 V=v(vdd)*v(phase)
 Ven ens 0 {vdd}
 Vrng rngs 0 {vdd*range}
 Vset iset 0 {iload}
+Vreg regs 0 0          ; open loop
+Vvref vrefs 0 0.58
 
 .include steady.ic
 

@@ -24,6 +24,8 @@ Vrng rngs 0 pwl(0 0 0.2u {vdd}
 + 2.41u {vdd} 2.4101u 0 2.61u 0 2.6101u {vdd} 2.81u {vdd} 2.8101u 0 3.02u 0 3.0201u {vdd}
 + 3.21u {vdd} 3.2101u 0 3.41u 0 3.4101u {vdd} 3.61u {vdd} 3.6101u 0 3.82u 0 3.8201u {vdd})
 Vset iset 0 pwl(0 100 3.1u 100 3.11u 20 4.0u 20 4.01u 0)
+Vreg regs 0 0          ; open loop
+Vvref vrefs 0 0.58
 
 .control
 set num_threads=1

@@ -1,9 +1,14 @@
-.subckt ledrail CLK EN RNG OUT VDD VSS
+.subckt ledrail CLK EN RNG REG VREF OUT VDD VSS
 
 * CONTROL AND PHASES
 XCTRL CLK EN RNG RUN0 RUN1 VDDL VSS ledrail_ctrl
 XPG CLK RUN0 RUN1 DONE P1_0 P2_0 P1_1 P2_1 VDDL VSS phasegen
-XSS RUN0 VSS VDRV DONE GATE VDDD VSS softstart
+XSS RUN0 LOCK VDRV DONE GATE VDDD VSS softstart
+
+* REGULATION
+* Off while REG is low. The divider stays on, so FB never rises past OUT/5.
+XEA FB VREF REG RUN0 GATE LOCK VDDE VSS erramp
+XDIV OUT FB VSS divider
 
 * DOUBLER STAGE
 XDA0 P1_0 BA0 VDRV VDDD VSS driver
@@ -46,6 +51,7 @@ RWL VDD VDDL 1      ; control and phases
 RWD VDD VDDD 0.2    ; soft-start header and all drivers
 RWC VDD VDDC 0.5    ; doubler refill switches
 RWB VDD VDDB 1      ; bleeder
+RWE VDD VDDE 1      ; error amplifier
 RWV V2D V2 0.5      ; doubler output
 RWO OUTC OUT 0.5    ; tripler output
 
