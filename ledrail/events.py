@@ -52,3 +52,18 @@ def kept_windows(start, stop, excluded):
     if position < stop:
         windows.append((position, stop))
     return windows
+
+
+def settle_time(time, deviation, band, start, stop=None):
+    """Time from start after which |deviation| stays within band up to stop (the end of the data if None),
+    or None if it ends outside."""
+    time, deviation = window(time, deviation, start, stop)
+    outside = np.abs(deviation) > band
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    edge = np.copysign(band, deviation[last])
+    fraction = (edge - deviation[last]) / (deviation[last + 1] - deviation[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)

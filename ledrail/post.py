@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from ledrail import LedrailError, events, parse_number, power, pulses, rawfile, ripple, stress
+from ledrail import LedrailError, events, parse_number, power, pulses, rawfile, regulation, ripple, stress
+from ledrail.events import settle_time
 
 PERIOD = 20e-9
 STEADY_WINDOW = (0.2e-6, 0.6e-6)   # after the initial state has settled
@@ -258,20 +259,6 @@ def stress_run(folder, figures, bench):
         figures[f"shortest_{phase}_ns"] = 1e9 * shortest
 
 
-def settle_time(time, deviation, band, start):
-    """Time from start after which |deviation| stays within band to the end of the data, or None if it ends outside."""
-    time, deviation = power.window(time, deviation, start, None)
-    outside = np.abs(deviation) > band
-    if outside[-1]:
-        return None
-    if not outside.any():
-        return 0.0
-    last = int(np.nonzero(outside)[0][-1])
-    edge = np.copysign(band, deviation[last])
-    fraction = (edge - deviation[last]) / (deviation[last + 1] - deviation[last])
-    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
-
-
 def bleed_down(wave, devices, vdd):
     """Figures from the one EN fall to the end of the run, and the rails that never came to rest."""
     time = wave.time
@@ -319,6 +306,44 @@ def off(folder, figures):
     return misses
 
 
+def reference_voltage(folder):
+    """VREF of the run: the corner's own parameter, else the deck's .param vref."""
+    text = os.environ.get("SIGNOFF_VREF")
+    if text:
+        return parse_number(text)
+    netlist = os.path.join(folder, "run.sp")
+    with open(netlist) as handle:
+        found = set(re.findall(r"^\.param\b[^\n]*?\bvref\s*=\s*\{?([^\s}]+)", handle.read(), re.IGNORECASE | re.MULTILINE))
+    if len(found) != 1:
+        raise LedrailError(f"{netlist}: {len(found)} values of .param vref ({', '.join(sorted(found))}), one is needed")
+    return parse_number(found.pop())
+
+
+def reg(folder, figures):
+    wave = rawfile.read(os.path.join(folder, "reg.raw"))
+    time = wave.time
+    vout = wave.vector("out")
+    load = wave.vector("iset")
+    rises = pulses.crossings(time, wave.vector("en"), 0.5 * applied_vdd(), True)
+    if rises.size != 1:
+        raise LedrailError(f"EN crosses VDD/2 upwards {rises.size} times, the deck raises it once")
+
+    # The deck starts up under full load, and its tail is at no load
+    steps = regulation.load_steps(time, load)
+    if not steps:
+        raise LedrailError("the load never steps")
+    if steps[0].time <= rises[0]:
+        raise LedrailError(f"the load steps at {1e6 * steps[0].time:g} us, before EN rises at {1e6 * rises[0]:g} us")
+    levels = [steps[0].before_ua] + [step.after_ua for step in steps]
+    if levels[0] < max(levels) or abs(levels[-1]) >= regulation.LEAST_STEP_UA:
+        raise LedrailError(f"load levels {', '.join(f'{level:g}' for level in levels)} uA do not start at "
+                           f"full load and end at no load")
+
+    result = regulation.measure(time, vout, steps, regulation.OUT_PER_VREF * reference_voltage(folder))
+    figures.update(result.figures)
+    return result.misses
+
+
 STRESS_BENCHES = ("stress", "restart_p1", "restart_p2", "restart_load_p1", "restart_load_p2",
                   "restart_lo", "restart_bleed", "park_load")
 
@@ -330,7 +355,7 @@ def cpu_only(folder, figures):
     """A deck that prints its own figures; the post step adds the device count and the CPU time."""
 
 
-BENCHES = {"hi": steady, "lo": steady, "startup": startup, "off": off, "phasegen": cpu_only}
+BENCHES = {"hi": steady, "lo": steady, "startup": startup, "off": off, "phasegen": cpu_only, "reg": reg}
 BENCHES.update({name: functools.partial(stress_run, bench=name) for name in STRESS_BENCHES})
 
 

@@ -143,10 +143,67 @@ def model_cases(folder):
     save(folder, "doubler_no_switches.raw", binary_plot(f"{TITLE} (doubler without its switch branch)", columns))
 
 
+# REGULATED CHAIN
+# After each step OUT jumps to the new level and swings by a damped sine, whose first extreme
+# is excursion past the level and each later one exp(-zeta pi / sqrt(1 - zeta^2)) of the last.
+
+REG_NATURAL = 2 * np.pi * 2e6
+REG_EDGE = 10e-9
+
+
+def damped(tau, excursion, zeta):
+    decay = zeta * REG_NATURAL
+    swing = REG_NATURAL * np.sqrt(1 - zeta ** 2)
+    first = np.arctan(swing / decay) / swing
+    scale = excursion / (np.exp(-decay * first) * np.sin(swing * first))
+    return np.where(tau > 0, scale * np.exp(-decay * np.maximum(tau, 0)) * np.sin(swing * np.maximum(tau, 0)), 0.0)
+
+
+def regulated_chain(levels, loads, steps, excursions, zetas, ripples, stop, sample=0.1e-9, phase=3e-9):
+    """OUT, EN and iset of a chained run: levels[k] is OUT's settled value of load level k (V), a step
+    up in load pulls OUT down, and ripples[k] is the 50 MHz triangle's height over level k (V)."""
+    time = np.arange(0.0, stop + sample / 2, sample)
+    out = np.full(time.size, float(levels[0]))
+    height = np.full(time.size, float(ripples[0]))
+    for index, step in enumerate(steps):
+        after = time >= step
+        direction = -1.0 if loads[index + 1] > loads[index] else 1.0
+        out[after] = levels[index + 1] + direction * damped(time[after] - step, excursions[index], zetas[index])
+        height[after] = ripples[index + 1]
+    cycle = ((time - phase) / 20e-9) % 1.0
+    out += height * (np.abs(2 * cycle - 1) - 0.5)
+
+    # Load edges centred on each step time
+    corners_time = [0.0]
+    corners_load = [loads[0]]
+    for index, step in enumerate(steps):
+        corners_time += [step - REG_EDGE / 2, step + REG_EDGE / 2]
+        corners_load += [loads[index], loads[index + 1]]
+    corners_time.append(stop)
+    corners_load.append(loads[-1])
+    load = np.interp(time, corners_time, corners_load)
+    enable = np.interp(time, [0.0, 0.3e-6, 0.3001e-6, stop], [0.0, 0.0, 1.2, 1.2])
+    return time, out, enable, load
+
+
+HIGH_RANGE = dict(levels=[2.92, 2.905, 2.902, 2.905, 2.89], loads=[100, 20, 100, 20, 0],
+                  steps=[1e-6, 3e-6, 5e-6, 7e-6], excursions=[0.05, 0.09, 0.04, 0.02],
+                  zetas=[0.7, 0.5, 0.6, 0.8], ripples=[7e-3, 2e-3, 7e-3, 2e-3, 1e-3], stop=9e-6)
+
+
+def reg_cases(folder):
+    time, out, enable, load = regulated_chain(**HIGH_RANGE, sample=0.2e-9)
+    columns = {"time": time, "v(out)": out, "v(en)": enable, "v(iset)": load}
+    save(folder, "reg.raw", binary_plot(f"{TITLE} (regulated chain)", columns))
+    columns.pop("v(iset)")
+    save(folder, "reg_no_iset.raw", binary_plot(f"{TITLE} (regulated chain without iset)", columns))
+
+
 def write_all(folder):
     raw_cases(folder)
     model_cases(folder)
     stress_case(folder)
+    reg_cases(folder)
     ngspice_case(folder)
 
 
