@@ -21,7 +21,9 @@ XMpb Y B m VDD sg13_lv_pmos w=1.2u l=0.13u
 .subckt erramp FB VREF REG RUN0 GATE LOCK VDD VSS
 
 * ENABLE
-XEN1 REG RUN0 ENB VDD VSS erramp_nand2
+* RUN0 takes the NAND's upper NMOS: with REG low below it, RUN0's falling edge would
+* otherwise pump the floating stack node under VSS
+XEN1 RUN0 REG ENB VDD VSS erramp_nand2
 XEN2 ENB EN VDD VSS erramp_inv
 
 * CURRENT REFERENCE
