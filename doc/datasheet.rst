@@ -43,6 +43,13 @@ Pins
    * - RNG
      - input
      - high runs both slices (100 uA), low runs slice 0 and holds slice 1 (20 uA)
+   * - REG
+     - input
+     - low runs the pump open loop; high regulates OUT to 5 x VREF (not yet qualified, below)
+   * - VREF
+     - input
+     - reference from the die, 0.58 V nominal (0.55 to 0.60 V), high impedance; ignored while
+       REG is low
    * - OUT
      - output
      - 3VDD rail
@@ -69,6 +76,9 @@ Operating conditions
    * - EN, RNG
      - 0 or VDD, asynchronous to CLK
      - retimed inside the control
+   * - REG
+     - tied low
+     - the regulated mode is not yet qualified; REG may change only while EN is low
    * - Load, high range
      - 0 to 100 uA
      - curves to 150 uA below

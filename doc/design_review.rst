@@ -6,7 +6,7 @@ reading added two cases (S1, S2), and the first whole-pump circuit was reviewed 
 netlists and waveforms (R9 to R16). C1 and C2 are the cases that we worked through when the
 soft start gained its ramp floor and the rest count was halved, and C3 the case of the routed
 control netlist, after the review. R17 to R21 come from the review of the plan for the
-regulated mode and the open rows, which is not built yet. Each finding below has its failing case, its severity, the
+regulated mode and the open rows; the regulated mode's blocks and block benches are built, its whole-pump benches not yet. Each finding below has its failing case, its severity, the
 fix that the design carries, and the run that covers it. "CI run 4" is the CI run of commit
 bf5ad6f in a fresh clone with the core drawn and extracted, the first with the soft start's
 ramp floor and the 8-clock rest count. "CI run 1" is the CI run of commit 99014db, before the
@@ -231,8 +231,10 @@ Everything else is the hand estimate of the review.
      - The input stage is chosen for that corner: a wide NMOS pair in weak inversion, or a pair
        fed from V2 with its devices kept within 1.1 VDD. Regulation rows at slow and at fast-hot
        1.08 V with VREF at 0.55 and 0.60 V.
-     - Still to be covered: ``reg`` at slow with VREF 0.55 V and the regulated matrix's
-       crossings. The regulated mode is not built yet.
+     - A wide NMOS pair (W/L 20, 20 um2 each) in weak inversion: ``erramp_ac`` at slow (VREF
+       0.58 V) holds the loop with 69.2 dB and 63.8 degrees, and ``erramp_start`` starts the
+       reference in 30 ns at slow (CI run 21, commit 8cc390d). Still to be covered: ``reg`` at
+       slow with VREF 0.55 V and the regulated matrix's crossings, which are not built.
    * - R18
      - One tail current cannot set both the soft-start ramp and the loop: at the ramp's 1.5 uA
        the loop crosses near 1.8 MHz, above the low range's pump pole, with about 13 degrees of
@@ -240,8 +242,12 @@ Everything else is the hand estimate of the review.
      - high
      - The soft start keeps its own sink on GATE until FB first reaches VREF, and the error
        amplifier's transconductance and compensation are set for the loop alone.
-     - Still to be covered: ``erramp_ac``, ``reg`` in both ranges and the rise row with REG
-       high. Not built yet.
+     - ``erramp_ac`` (block loop crossover 406 to 779 kHz, margin 61.5 to 69.5 degrees at the
+       three corners, CI run 21). The hand-over at FB = VREF does not work in the whole pump: at
+       tt under 100 uA VDRV has reached 1.18 V by the time FB reaches VREF and OUT peaks at
+       3.417 V (``doc/failures.rst``, The regulated start-up hands over after the ramp has
+       ended), so the fix needs another start-up. Still to be covered: ``reg`` in both ranges
+       and the rise row with REG high, not built.
    * - R19
      - The pump's pole falls with the plate swing: regulated at 2.9 V the tripler's NMOS have
        little overdrive, so a model fitted at full swing misplaces the lowest pole.
@@ -260,7 +266,10 @@ Everything else is the hand estimate of the review.
      - ``erramp_ac`` feeds back through a transistor-level rhigh divider that puts VDRV at each
        corner's regulated value, and the loop's margin comes from the model's averaged loop gain
        and from ``reg``'s load steps in both ranges.
-     - Still to be covered: ``erramp_ac`` and ``reg`` at every corner. Not built yet.
+     - ``erramp_ac`` at every corner in CI run 21: the rhigh divider puts VDRV at 0.864 /
+       0.923 / 0.808 V at tt / slow / fast, DC gain 74.5 / 69.2 / 61.0 dB and margin 69.5 /
+       63.8 / 61.5 degrees, the worse of full and light load. Still to be covered: ``reg``'s
+       load steps in both ranges, not built.
    * - R21
      - The regulated benches would double CI time unless the open-loop group shrinks first.
      - medium
@@ -269,8 +278,12 @@ Everything else is the hand estimate of the review.
        make target, and the open-loop group shrunk first.
      - The open-loop group, first: CI run 19 (commit 5506def) took 1406 s and 152.0 CPU minutes
        on 8 cores, against 2890 s and 292 CPU minutes before (CI run 10, commit b158302: 1538 s
-       and 169.3), which leaves about 48 CPU minutes for the regulated benches. Still to be
-       covered: the regulated benches, which are not built yet.
+       and 169.3). erramp's 58 devices, evaluated in every whole-pump bench while it is off, and
+       its block benches took that to 173.5 CPU minutes in CI run 21 (with two other
+       simulations beside it). The offset's mismatch runs on a block bench (``erramp_offset``).
+       The chained ``reg`` decks (13 and 16 us) would take about 3 CPU hours with the control
+       as transistors; its gate-level netlist under Icarus halves that (README, Regulated mode).
+       Still to be covered: the regulated whole-pump benches, not in CI.
 
 Mismatch
 --------

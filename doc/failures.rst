@@ -618,3 +618,48 @@ against 1.05484, a phase generator peak after 1.1 us, far under its 1.1 limit). 
 (commit 5506def) took 1406 s and 152.0 CPU minutes with 0.3% steal, with every row value that
 signoff prints the same as run 15's but that one, so a host 25% slower than this one still lands
 inside both budgets. The regulated benches need their own room on top of this.
+
+The error amplifier's enable stack node pumped below VSS
+--------------------------------------------------------
+
+CI run 20 (commit f179fac, the first with erramp in the top level and REG tied low) failed every
+pump_* row at tt and slow and at fast (1.148 / 1.183 / 1.092 x VDD in the stress deck). The
+worst device in every deck was the upper NMOS of erramp's enable NAND, 1.442 V from drain to
+source at fast, at each EN fall.
+
+Cause. The NAND took REG on its upper NMOS and RUN0 on the lower one. With REG low the node
+between them floats, and RUN0's falling edge couples it under VSS, the same hazard as the
+phase generator's stack nodes (entry above).
+
+Fix. RUN0 drives the upper NMOS and REG the lower one. With REG low the stack node is then
+charged to about a threshold under VDD each time RUN0 is high, and RUN0's fall can no longer take
+it under VSS. ``make stress STRESS=restart_p1 CORNER=fast`` on commit 8cc390d gave
+the pump's devices 1.084 x VDD again (1.084 in CI run 19).
+
+The regulated start-up hands over after the ramp has ended
+-----------------------------------------------------------
+
+The plan hands GATE from the soft start's sink to erramp once FB first reaches VREF, so that the
+ramp rate is the open-loop pump's. The first whole-pump regulated start-up (the ``reg_hi``
+sequence cut at 3.5 us, tt, 100 uA, VREF 0.58 V, through a scratch configuration on commit
+799e5f7) raised LOCK at 1.306 us with FB 60 mV past VREF and VDRV already at 1.18 V, against
+about 0.86 V for 2.9 V at tt. OUT peaked at 3.417 V and then fell at about 0.27 V/us, still
+2.96 V at 3.4 us.
+
+Cause. Under 100 uA OUT lags VDRV by several hundred millivolts at the soft start's ramp rate,
+so at tt and slow VDRV reaches VDD before OUT reaches its setpoint, and after the hand-over
+erramp can pull VDRV down only at its Miller slew rate, IREF/CM, about 0.2 V/us at tt and
+0.13 V/us at slow. The open first stage, used as the lock comparator, also slews its output with
+IREF alone, which puts LOCK 45 to 54 mV past VREF at FB (``erramp_start``).
+
+Second attempt (branch not merged, commit 47ae17c): a lead current into the comparator before
+LOCK and a slew boost after it, a small pair with a 15 mV offset whose 32-times mirror drives
+GATE only for large errors. At tt OUT came within 2% of 2.9 V by 2.45 us after EN, but at slow it
+did not settle by 3.5 us (the pump at full swing put FB only 28 mV past VREF, inside the boost's
+dead band), at fast OUT fell to 2.59 V after the boost, and the block loop's phase margin fell to
+58.3 degrees at fast and the offset bench to 6 to 8%, so it was not kept. Figures from the
+gate-level control form of the whole pump (``scripts/cosim_deck.py``) and from
+``signoff sim ... erramp_ac`` on that commit.
+
+Not closed. The regulated whole-pump benches stay out of CI and in ``signoff/pending`` until the
+start-up settles at every corner.

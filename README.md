@@ -4,15 +4,20 @@ ledrail is a charge pump IP for IHP SG13G2 that triples the 1.2 V core supply in
 bias rail, at least 2.8 V at 100 uA, using sg13_lv devices only. Two cross-coupled stages are
 stacked: a doubler lifts VDD to an internal 2VDD rail (V2), and a tripler of the same form sits on
 V2 and lifts it by one more VDD to OUT. Every flying capacitor's bottom plate swings 0 to VDD, so
-no gate oxide or channel sees more than one supply in steady state. A soft start ramps the
-drivers' supply after every enable, and while the pump is stopped a discharge block returns OUT
-to V2 and V2 to VDD, so that every enable starts from rest. The pump runs open loop at 50 MHz, and the core is built as
-two equal slices, so RNG selects one slice (low range, 20 uA) or both (high range, 100 uA).
+no gate oxide or channel sees more than one supply in steady state. A soft start ramps the drivers'
+supply after every enable, and while the pump is stopped a discharge block returns OUT to V2 and V2
+to VDD, so that every enable starts from rest. The pump runs at 50 MHz, and the core is built as
+two equal slices, so RNG selects one slice (low range, 20 uA) or both (high range, 100 uA). With
+REG low the pump runs open loop. With REG high an error amplifier compares OUT/5 with VREF and sets
+the drivers' supply through the soft start's header, so that OUT is held at 5 x VREF by the plate
+swing; its whole-pump benches are not in CI yet (Regulated mode, below).
 
 ```
  CLK --100R--> ctrl --run0,run1--> phasegen --P1_0 P2_0 P1_1 P2_1--> 8 drivers --> bottom plates (0..VDRV)
  EN  -------> ctrl        run0 --> softstart --VDRV, DONE --> phasegen
- RNG -------> ctrl
+ RNG -------> ctrl                    ^ GATE, LOCK
+ REG ------------------------------> erramp <-- FB <-- divider (OUT/5) <-- OUT
+ VREF -----------------------------> erramp
 
  VDD --> doubler x2 (A, B: 9 pF per slice) --> V2 (22 pF) --> core: tripler x2 (C, D: 9 pF per slice) --> OUT (40 pF)
   |                                            |                                                         |
@@ -29,22 +34,27 @@ two equal slices, so RNG selects one slice (low range, 20 uA) or both (high rang
 | CLK | input | 50 MHz clock, 0 to VDD, must run while EN is high |
 | EN | input | high runs the pump through the soft start; low stops it at once and parks every driver low |
 | RNG | input | high runs both slices (100 uA); low runs slice 0 and holds slice 1 in the P1 state (20 uA) |
+| REG | input | low: open loop; high: OUT regulated to 5 x VREF |
+| VREF | input | reference from the die, 0.58 V nominal (0.55 to 0.60 V), high impedance; ignored while REG is low |
 | OUT | output | 3VDD rail, at least 2.8 V |
 
-EN must stay low until VDD is inside its range. EN and RNG are asynchronous to CLK.
+EN must stay low until VDD is inside its range. EN, RNG and REG are asynchronous to CLK, and REG
+may change only while EN is low.
 
 | Block | File | Ports |
 |---|---|---|
 | ledrail_ctrl | `rtl/ledrail_ctrl.sv` | clk en rng run0 run1 |
 | phasegen | `spice/phasegen.sp` | CLK RUN0 RUN1 DONE P1_0 P2_0 P1_1 P2_1 VDD VSS |
-| softstart | `spice/softstart.sp` | RUN0 VDRV DONE VDD VSS |
+| softstart | `spice/softstart.sp` | RUN0 LOCK VDRV DONE GATE VDD VSS |
+| erramp | `spice/erramp.sp` | FB VREF REG RUN0 GATE LOCK VDD VSS |
+| divider | `spice/divider.sp` | OUT FB VSS |
 | driver | `spice/driver.sp` | IN OUT VDRV VDD VSS |
 | doubler | `spice/doubler.sp` | A B V2 VDD VSS |
 | tripler | `spice/tripler.sp` | C D OUT V2 VSS |
 | core | `spice/core.sp` | P1_0 P2_0 P1_1 P2_1 OUT V2 VDRV VDD VSS |
 | bleeder | `spice/bleeder.sp` | OUT V2 VDD VSS |
 | discharge | `spice/discharge.sp` | RUN0 OUT V2 VDD VSS |
-| ledrail | `spice/ledrail.sp` | CLK EN RNG OUT VDD VSS |
+| ledrail | `spice/ledrail.sp` | CLK EN RNG REG VREF OUT VDD VSS |
 
 The control holds run0 low for 8 clocks after EN rises. With the 200 ns or more that EN is
 low, that covers the return of the rails to within about 0.5 V of rest, and it keeps short the
@@ -58,15 +68,14 @@ supply current by block.
 
 ## Results
 
-The figures come from CI run 13: `.ci/run` in a fresh clone of commit 7b54df8 on 2026-12-26, with
+The figures come from CI run 21: `.ci/run` in a fresh clone of commit 8cc390d on 2026-12-26, with
 an empty HOME, the core drawn, extracted by signoff and simulated in place of its schematic in
-every whole-pump bench, and the control logic as the transistors of its routed netlist. CI run
-14, the same on commit 766bf4b, gave every row value the same, and both of its sign-off runs
-ended `SIGNOFF OPEN`, with only the rows of `signoff/pending` failed (CI run 13's ledrail run
-ended `SIGNOFF FAIL` on the predriver fault, below). CI run 19, on commit 5506def with the
-restart decks cut short (CI time, below), gave every row value the same but one that signoff
-prints to five digits and this table to three: phase_restart_load_p2 at tt, 1.0547 against
-1.0548. Corners are
+every whole-pump bench, and the control logic as the transistors of its routed netlist. Both of
+its sign-off runs ended `SIGNOFF OPEN`, with only the rows of `signoff/pending` failed. It is the
+first run with the regulated mode's blocks in the top level and REG tied low: the divider's
+1.1 uA from OUT costs 1.3 mV of output and 0.46 points of efficiency at tt against CI run 19
+(3.4344 V and 64.00% against 3.4357 V and 64.46%), and the model, which does not carry the
+divider yet, moved from 0.19% to 0.23%. Corners are
 tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res wcs, cap bcs) and fast (ff, 1.32 V, 125 C, res
 bcs, cap wcs). A row marked at 1.08 V runs each corner at VDD 1.08 V. Every figure is on the
 transistors with the extracted core and the other analog blocks as schematics, except the
@@ -74,23 +83,23 @@ model's, which say so.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| vout_typ, output at 100 uA, high range | at least 2.8 V | 3.436 V | | | met |
-| vout_hi, output at 100 uA, high range, 1.08 V | at least 2.8 V | 3.071 V | 3.057 V | 3.080 V | met |
-| vout_hi of `signoff/core.toml`, the same row in the drawn core's configuration | at least 2.8 V | 3.071 V | 3.057 V | 3.080 V | open until the doubler stage is drawn (`signoff/pending`) |
-| vout_lo, output at 20 uA, low range, 1.08 V | at least 2.8 V | 3.153 V | 3.150 V | 3.153 V | met |
+| vout_typ, output at 100 uA, high range | at least 2.8 V | 3.434 V | | | met |
+| vout_hi, output at 100 uA, high range, 1.08 V | at least 2.8 V | 3.069 V | 3.056 V | 3.078 V | met |
+| vout_hi of `signoff/core.toml`, the same row in the drawn core's configuration | at least 2.8 V | 3.069 V | 3.056 V | 3.078 V | open until the doubler stage is drawn (`signoff/pending`) |
+| vout_lo, output at 20 uA, low range, 1.08 V | at least 2.8 V | 3.151 V | 3.148 V | 3.150 V | met |
 | stress, worst \|Vgs\|, \|Vgd\|, \|Vds\| over VDD, all devices | at most 1.1 | 1.319 | 1.412 | 1.204 | pending, set by the kit's flip-flop |
 | ripple_hi, 100 uA | at most 40 mV | 7.1 mV | 6.4 mV | 8.0 mV | met |
-| ripple_lo, 20 uA | at most 40 mV | 1.9 mV | 1.5 mV | 2.4 mV | met |
-| ripple_mismatch, 8 fixed-seed samples | at most 40 mV | 6.9 to 7.2 mV | | | met |
+| ripple_lo, 20 uA | at most 40 mV | 1.9 mV | 1.6 mV | 2.5 mV | met |
+| ripple_mismatch, 8 fixed-seed samples | at most 40 mV | 6.9 to 7.3 mV | | | met |
 | rise, zero to 90% under 100 uA | at most 3 us | 0.88 us | 1.27 us | 0.66 us | met |
-| efficiency at 100 uA | at least 60% | 64.5% | | | met |
-| power, supply at 100 uA | at most 1.0 mW | 0.533 mW | | | met |
-| model, model output against the transistors at 100 uA | at most 3% | 0.19% | 0.19% | 0.20% | met |
+| efficiency at 100 uA | at least 60% | 64.0% | | | met |
+| power, supply at 100 uA | at most 1.0 mW | 0.537 mW | | | met |
+| model, model output against the transistors at 100 uA | at most 3% | 0.23% | 0.23% | 0.26% | met |
 | ctrl_bench, failed checks of the control's testbench | 0 | 0 | | | met |
 | ctrl_reset, outputs unknown after EN | 0 | 0 | | | met |
 | ctrl_setup, ctrl_hold, routed control, slow and fast Liberty corners, 5% derate | at least 0 ns | 9.154 ns, 0.123 ns | | | met |
 | ctrl_route, detailed-route violations | 0 | 0 | | | met |
-| efficiency_stretch | at least 70% | 64.5% | | | stretch, missed |
+| efficiency_stretch | at least 70% | 64.0% | | | stretch, missed |
 | ripple_stretch | at most 20 mV | 7.1 mV | | | stretch, met |
 
 Rows of the project's own:
@@ -100,14 +109,21 @@ Rows of the project's own:
 | phase_shortest, shortest phase pulse around every decision point but RUN0 rising | at least 9.5 ns | 10.009 ns | 9.998 ns | 9.986 ns | met |
 | phase_overlap | at most 50 ps | 17.1 ps | 32.7 ps | 14.5 ps | met |
 | phase_misses | 0 | 0 | 0 | 0 | met |
-| pump_stress (pump devices over VDD), start-up, range and power-down deck | at most 1.1 | 1.074 | 1.084 | 1.084 | met |
-| pump_*, restart and park decks | at most 1.1 | 1.074 to 1.075 | 1.082 to 1.086 | 1.074 to 1.084 | met |
+| pump_stress (pump devices over VDD), start-up, range and power-down deck | at most 1.1 | 1.071 | 1.085 | 1.084 | met |
+| pump_*, restart and park decks | at most 1.1 | 1.072 | 1.082 to 1.086 | 1.073 to 1.084 | met |
 | phase_stress and phase_* (phase generator devices over VDD), every stress, restart and park deck | at most 1.1 | 1.055 | 1.081 to 1.087 | 1.051 to 1.053 | met |
 | forward_*, no-load restarts, EN raised during the return, low-range restart | at most 0.5 V | 0.35 to 0.44 V | 0.43 to 0.46 V | 0.24 to 0.36 V | met |
 | forward_stress, start-up from zero under 100 uA | at most 0.5 V | 0.44 V | 0.47 V | 0.36 V | met |
-| forward_restart_load_p1, p2, 200 ns EN pulse under 100 uA | at most 0.5 V | 0.57 to 0.58 V | 0.95 V | 0.35 to 0.39 V | out of reach at tt and slow, pending |
-| forward_park_load, the restart after 2 us parked under 100 uA | at most 0.5 V | 0.88 V | 0.95 V | 0.73 V | out of reach, pending |
+| forward_restart_load_p1, p2, 200 ns EN pulse under 100 uA | at most 0.5 V | 0.59 to 0.60 V | 0.95 V | 0.35 to 0.39 V | out of reach at tt and slow, pending |
+| forward_park_load, the restart after 2 us parked under 100 uA | at most 0.5 V | 0.88 V | 0.95 V | 0.72 V | out of reach, pending |
 | layout rules (LU.b, wide-metal spacing) on the drawn core | 0 violations | 0 | | | met |
+| erramp_gain_db, DC gain FB to VDRV with the soft start's header, the worse of full and light load | at least 60 dB | 74.5 dB | 69.2 dB | 61.0 dB | met |
+| erramp_pm_deg, phase margin of the block loop, VDRV fed back through a rhigh divider | at least 60 degrees | 69.5 | 63.8 | 61.5 | met |
+| erramp_iref_ua, reference current | 0.1 to 0.6 uA | 0.217 uA | 0.133 uA | 0.449 uA | met |
+| erramp_start_ns, reference start from RUN0's rise | at most 200 ns | 0.8 ns | 30.0 ns | 0.6 ns | met |
+| erramp_supply_ua, supply while enabled | at most 5 uA | 1.81 uA | 1.41 uA | 3.33 uA | met |
+| erramp_offset_pct, OUT-referred error, 8 fixed-seed samples | within 2% | 0.24 to 1.31% | | | met |
+| reg_error_pct, reg_ripple_mv, reg_droop_mv, reg_overshoot_pct, reg_recover_us | 2%, 40 mV, 150 mV, 10%, 10 us | | | | not built, pending |
 
 The phase generator's devices came within 1.1 x VDD in this landing (1.215 x VDD at tt before,
 `doc/failures.rst`). The locked stress row is set by the control's kit flip-flop, which `make
@@ -120,18 +136,21 @@ since the discharge block's wells follow the higher of their rails and one NMOS 
 latch in the park under load (fifth attempt, `doc/failures.rst`); the fourth attempt, the wells
 alone, overstressed that latch (CI run 9, below).
 
-The planted faults are caught in CI run 14 (commit 766bf4b): the doubler's n-wells on VDD by vout_hi, the rest
-count that no longer waits for the synchroniser (`tests/faults/rest_count_ungated.patch`) by
-ctrl_bench, the predriver drawn with 1.3 um channels (`tests/faults/predriver_long_channel.patch`)
-by efficiency, and the drawn core's supply rails too close (`tests/faults/in_rails_close.patch`) by
-DRC. The predriver fault also moves the model: its doubler loss grows from 0.019 to 0.046 of f C
-VDD (`make model CORNER=tt` on a patched copy of commit ad61832: efficiency 56.2%, OUT 3.404 V). A
-slip tried first for the model fault, the doubler's selector PMOS at 0.8 um instead of 8 um,
-tripled the model's R2 (612 to 1879 ohm at tt) and took OUT to 3.338 V and the efficiency to
-64.7% at tt, so no row caught it. CI run 13 missed the predriver fault: its `hi` run at tt was
-judged not settled, by 6 uV over the 1 mV bound, and gave no efficiency. The steady benches now
-run on to 1 us when OUT has not settled by 0.6 us (`doc/failures.rst`, A fault run judged
-unsettled).
+The planted faults are caught in CI run 21 (commit 8cc390d), as they were in CI run 14 (commit
+766bf4b): the doubler's n-wells on VDD by vout_hi, the rest count that no longer waits for the
+synchroniser (`tests/faults/rest_count_ungated.patch`) by ctrl_bench, the predriver drawn with 1.3
+um channels (`tests/faults/predriver_long_channel.patch`) by efficiency, and the drawn core's
+supply rails too close (`tests/faults/in_rails_close.patch`) by DRC. erramp's input pair with FB
+and VREF swapped (`tests/faults/erramp_pair_swapped.patch`) is caught by erramp_pm_deg in CI run
+21: the block loop then finds no locked operating point at tt and slow and no loop crossover at
+fast, so the bench gives no margin at any corner. The predriver fault also moves the model: its
+doubler loss grows from 0.019 to 0.046 of f C VDD (`make model CORNER=tt` on a patched copy of
+commit ad61832: efficiency 56.2%, OUT 3.404 V). A slip tried first for the model fault, the
+doubler's selector PMOS at 0.8 um instead of 8 um, tripled the model's R2 (612 to 1879 ohm at tt)
+and took OUT to 3.338 V and the efficiency to 64.7% at tt, so no row caught it. CI run 13 missed
+the predriver fault: its `hi` run at tt was judged not settled, by 6 uV over the 1 mV bound, and
+gave no efficiency. The steady benches now run on to 1 us when OUT has not settled by 0.6 us
+(`doc/failures.rst`, A fault run judged unsettled).
 
 ### CI time
 
@@ -149,27 +168,31 @@ unsettled).
 | CI run 17, the same commit, past the wall budget | e8b9f86 | 1934 s (core 214 s, ledrail 1850 s) | 196.0 min |
 | CI run 18, documents only changed since CI run 17 | 4a1b102 | 1583 s (core 181 s, ledrail 1504 s) | 173.0 min |
 | CI run 19, the restart decks cut short | 5506def | 1406 s (core 159 s, ledrail 1346 s) | 152.0 min |
+| CI run 20, `SIGNOFF FAIL` (pump_* rows: erramp's enable stack node), two other simulations beside it | f179fac | 1807 s (core 185 s, ledrail 1751 s) | 178.8 min |
+| CI run 21, erramp's enable mended, two other simulations beside it | 8cc390d | 1756 s (core 186 s, ledrail 1703 s) | 173.5 min |
 
-CI runs 9 to 19 used 8 cores with no other simulation beside them. Runs 10 to 12 gave the same row
-values to every digit that signoff prints, and so did runs 13 to 18 with each other. At 165 to 181
-CPU minutes a 2-core machine needs about 83 to 91 minutes, and at run 19's 152 about 76. Runs 16
-and 17 (real 36 min 14 s and 32 min 14 s, user 205 min 28 s and 194 min 44 s from `time`) missed
-the 30-minute budget and run 16 the 200-minute one as well, with the same decks as run 15: the `hi`
-bench at tt took 180 s of CPU in run 16 against 123 s in run 15, and in run 17 the host took back
-about 10% of the 8 cores (steal time in /proc/stat over the run). Run 18 (real 26 min 23 s, user
-171 min 51 s), with about 2% steal, was back within both. Run 19 cut the restart decks to 0.4 us
-after the release and the bleed restart and the low-range restart by 0.2 us each (below), and took
-real 23 min 26 s, user 150 min 58 s, sys 1 min 1 s, with 0.3% steal: 48 CPU minutes and 6.6 minutes
-of wall time under the budgets on a quiet host, so a host 25% slower than this one still lands
-inside both. The regulated benches still need their own room. The CPU time is the user and system
-time of every process that `.ci/run` started, which it prints at the end, and each configuration's
-log ends with its own wall and CPU time. The benches now run only as long as their figures need:
-the restart decks stop about 0.4 us after the release, the parked-under-load deck stops CLK while
-it is parked, the steady benches start from a settled state and are judged over 0.2 to 0.6 us (a
-run that has not settled by then runs on, once, to 1 us and is judged over 0.6 to 1.0 us), the
-start-up bench runs 3 us at a 0.5 ns ceiling, and the whole-pump decks use the KLU solver
-(`doc/failures.rst`, CI past its CPU budget). The control's 324 transistors are still most of every
-whole-pump bench's cost.
+CI runs 9 to 19 used 8 cores with no other simulation beside them, and runs 20 and 21 had two
+ngspice runs of the regulated start-up beside them for most of their time. Runs 10 to 12 gave the
+same row values to every digit that signoff prints, and so did runs 13 to 18 with each other. At
+165 to 181 CPU minutes a 2-core machine needs about 83 to 91 minutes, and at run 19's 152 about 76.
+Runs 16 and 17 (real 36 min 14 s and 32 min 14 s, user 205 min 28 s and 194 min 44 s from `time`)
+missed the 30-minute budget and run 16 the 200-minute one as well, with the same decks as run 15:
+the `hi` bench at tt took 180 s of CPU in run 16 against 123 s in run 15, and in run 17 the host
+took back about 10% of the 8 cores (steal time in /proc/stat over the run). Run 18 (real 26 min 23
+s, user 171 min 51 s), with about 2% steal, was back within both. Run 19 cut the restart decks to
+0.4 us after the release and the bleed restart and the low-range restart by 0.2 us each (below),
+and took real 23 min 26 s, user 150 min 58 s, sys 1 min 1 s, with 0.3% steal: 48 CPU minutes and
+6.6 minutes of wall time under the budgets on a quiet host, so a host 25% slower than this one
+still lands inside both. From run 20 on every whole-pump bench also carries erramp's 58 devices
+(617 in all against 559), which are evaluated while it is off, so the same decks cost about 10%
+more. The regulated benches still need their own room. The CPU time is the user and system time of
+every process that `.ci/run` started, which it prints at the end, and each configuration's log ends
+with its own wall and CPU time. The benches now run only as long as their figures need: the restart
+decks stop about 0.4 us after the release, the parked-under-load deck stops CLK while it is parked,
+the steady benches start from a settled state and are judged over 0.2 to 0.6 us (a run that has not
+settled by then runs on, once, to 1 us and is judged over 0.6 to 1.0 us), the start-up bench runs 3
+us at a 0.5 ns ceiling, and the whole-pump decks use the KLU solver (`doc/failures.rst`, CI past
+its CPU budget). The control's 324 transistors are still most of every whole-pump bench's cost.
 
 The datasheet, `doc/datasheet.rst`, gives both ranges, output against load with the model beside
 the transistors, start-up, ripple, efficiency, the bleed-down, the parked-under-load behaviour,
@@ -187,6 +210,41 @@ control.
 
 Only `SIGNOFF PASS` is a sign-off. While a row or part stands in `signoff/pending` the last line
 of the sign-off run is `SIGNOFF OPEN`, and no release is cut.
+
+## Regulated mode
+
+With REG high, erramp compares FB, OUT divided by five in `spice/divider.sp` (five rhigh units of
+about 650 kohm, 0.9 uA at 2.9 V), with VREF and steers the soft start's GATE. The soft start's
+header with its 1 pF Miller capacitor is the amplifier's second stage, so OUT is held at 5 x VREF
+by the plate swing VDRV (about 0.80 / 0.86 / 0.92 V at fast / tt / slow for 2.9 V), and the pump
+keeps its open-loop ripple. The swing is regulated rather than the clock: a skipped stretch lets
+the idle flying capacitors refill to the open-loop level, and with 18 pF of them against 40 pF at
+OUT the first half period after it would step OUT by about 200 mV at tt.
+
+erramp is a mirror OTA with an NMOS input pair of W/L 20 in weak inversion, which keeps its tail
+at VREF 0.55 V at slow, biased from a beta multiplier with its start-up device (0.13 / 0.22 /
+0.45 uA at slow / tt / fast). Its output is a cascoded NMOS mirror under a long PMOS, because the
+kit's NMOS have an Early voltage of only 1 to 2 V at these currents. It draws nothing while REG
+or RUN0 is low, and GATE is then left to the soft start, so the open-loop pump works as before.
+After every release the soft start's own sink ramps VDRV until FB first reaches VREF, when erramp
+raises LOCK, takes GATE over and ends the ramp (DONE). Its block benches are in CI (rows erramp_*
+above, CI run 21): `erramp_ac` closes the loop from VDRV to FB through a rhigh divider set to each
+corner's regulated VDRV, with the header, the 20 pF VDRV reservoir and the drivers' current as a
+DC sink at full and at light load.
+
+The regulated mode is not qualified yet, and REG must be tied low. In the first whole-pump
+regulated start-up (tt, 100 uA, the `reg_hi` sequence cut at 3.5 us, a scratch run on commit
+799e5f7) LOCK rose only once VDRV had reached 1.18 V, since OUT lags VDRV by several hundred
+millivolts at the soft start's ramp rate, and OUT peaked at 3.417 V and was still 2.96 V at 3.4
+us (`doc/failures.rst`, The regulated start-up hands over after the ramp has ended). The
+chained benches `benches/reg_hi.sp` and `benches/reg_lo.sp` and their figures
+(`ledrail/regulation.py`) are written, but stay out of CI with the REG-high stress runs and `make
+reg` (`signoff/pending`). Run with the control's routed netlist as transistors, the six runs would
+take about 3 CPU hours. `scripts/cosim_deck.py` runs the same netlist at gate level under Icarus
+through ngspice's d_cosim, at about half the CPU time per simulated microsecond (`make sim
+RANGE=hi CORNER=tt` on commit a871dd3 and the gate-level copy of its run folder: 71 to 75
+against 132 CPU s per us, with OUT within 0.02 mV and the ripple within 0.011 mV of the
+transistor run, and run0 within 19 ps); it leaves out the control's own 10.4 uA of supply.
 
 ## Set-up
 
