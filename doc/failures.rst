@@ -661,5 +661,21 @@ dead band), at fast OUT fell to 2.59 V after the boost, and the block loop's pha
 gate-level control form of the whole pump (``scripts/cosim_deck.py``) and from
 ``signoff sim ... erramp_ac`` on that commit.
 
-Not closed. The regulated whole-pump benches stay out of CI and in ``signoff/pending`` until the
-start-up settles at every corner.
+Third attempt (branch not merged, commit 1fe4d40): erramp takes GATE from the ramp floor on (the
+soft start's floor signal sets LOCK), so its sink is never used in the regulated mode, and a
+bounded slew current of about half the pair's excess is added once one side carries 1.5 times the
+other (twice in the push direction), so VDRV rises at about 2 IREF/CM (0.43 V/us at tt). In the
+high range at 100 uA OUT came within 2% of 2.9 V by 2.07 us after EN at tt and 2.11 us at fast,
+but only by 3.15 us at slow, and peaked at 3.235 / 3.021 / 3.447 V at tt / slow / fast; in the
+low range at tt it peaked at 3.376 V and did not settle by 3.5 us. The block rows held, with less
+room at fast (margin 60.7 degrees, supply 4.51 uA). In the regulated mode DONE would rise with
+LOCK at the floor, so in the low range slice 1 would enter its hold before the ramp had taken its
+nodes off the wrong rail, the hazard that DONE guards against; the stress decks were not run with
+REG high. Figures from the gate-level control form of the whole pump and one transistor run at tt
+(they agree within 8 ns), on that commit's tree.
+
+Not closed. The boost scales with IREF, which is 3.5 times larger at fast than at slow, while the
+pump's lag does not, so one bound cannot serve every corner. A slew current that does not scale
+with IREF, or a term on FB's rate of change in the boost path only, and a DONE that waits for the
+ramp in the low range, are the next things to try. The regulated whole-pump benches stay out of
+CI and in ``signoff/pending`` until the start-up settles at every corner in both ranges.
