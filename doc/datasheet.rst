@@ -10,10 +10,11 @@ or channel sees more than one supply in steady state. The pump is clocked at 50 
 two equal slices. RNG runs both (high range, 100 uA) or one (low range, 20 uA). The flying
 capacitors, the V2 reservoir and the 40 pF output capacitor are part of the IP.
 
-Every figure below names the run that made it. "CI run 13" is `.ci/run` in a fresh clone of
-commit 7b54df8, with the core drawn, extracted by signoff and simulated in place of its schematic,
+Every figure below names the run that made it. "CI run 22" is `.ci/run` in a fresh clone of
+commit 9bb46fc, with the core drawn, extracted by signoff and simulated in place of its schematic,
 the other analog blocks as schematics and the control logic as the transistors of its routed
-netlist. "CI run 7" is the same on commit 3c64e25, before the phase generator's keepers.
+netlist, REG tied low. "CI run 13" is the same on commit 7b54df8, before the regulated mode's
+blocks, and "CI run 7" on commit 3c64e25, before the phase generator's keepers.
 Model figures come from `make model CORNER=...` on commit c420f9c, and they are marked
 as the model's. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res wcs, cap bcs) and
 fast (ff, 1.32 V, 125 C, res bcs, cap wcs).
@@ -94,7 +95,7 @@ VSS, and the discharge block brings OUT to V2 and V2 to VDD.
 Electrical characteristics
 --------------------------
 
-All rows are on transistors with the extracted core (CI run 13). A row marked 1.08 V runs every
+All rows are on transistors with the extracted core (CI run 22). A row marked 1.08 V runs every
 corner at VDD 1.08 V.
 
 .. list-table::
@@ -108,19 +109,19 @@ corner at VDD 1.08 V.
      - fast
    * - OUT at 100 uA, high range, corner supply
      - at least 2.8 V
-     - 3.436 V
-     - 3.057 V
-     - 3.802 V
+     - 3.434 V
+     - 3.056 V
+     - 3.800 V
    * - OUT at 100 uA, high range, 1.08 V
      - at least 2.8 V
-     - 3.071 V
-     - 3.057 V
-     - 3.080 V
+     - 3.069 V
+     - 3.056 V
+     - 3.078 V
    * - OUT at 20 uA, low range, 1.08 V
      - at least 2.8 V
-     - 3.153 V
+     - 3.151 V
+     - 3.148 V
      - 3.150 V
-     - 3.153 V
    * - Ripple at 100 uA, high range, peak to peak
      - at most 40 mV
      - 7.1 mV
@@ -129,11 +130,11 @@ corner at VDD 1.08 V.
    * - Ripple at 20 uA, low range
      - at most 40 mV
      - 1.9 mV
-     - 1.5 mV
-     - 2.4 mV
+     - 1.6 mV
+     - 2.5 mV
    * - Ripple at 100 uA with mismatch, 8 fixed-seed samples
      - at most 40 mV
-     - 6.9 to 7.2 mV
+     - 6.9 to 7.3 mV
      -
      -
    * - Rise from zero to 90% under 100 uA
@@ -143,17 +144,17 @@ corner at VDD 1.08 V.
      - 0.66 us
    * - Efficiency at 100 uA
      - at least 60%
-     - 64.5%
+     - 64.0%
      -
      -
    * - Supply power at 100 uA
      - at most 1.0 mW
-     - 0.533 mW
+     - 0.537 mW
      -
      -
    * - Worst \|Vgs\|, \|Vgd\|, \|Vds\| of the pump's devices over VDD
      - at most 1.1
-     - 1.075
+     - 1.072
      - 1.086
      - 1.084
    * - Worst of the phase generator's devices over VDD
@@ -168,9 +169,9 @@ corner at VDD 1.08 V.
      - 1.204
    * - Model against the transistors at 100 uA
      - at most 3%
-     - 0.19%
-     - 0.19%
-     - 0.20%
+     - 0.23%
+     - 0.23%
+     - 0.26%
 
 The row for every device is not met. It is set by the kit's flip-flop sg13g2_dfrbpq_1 in the
 control at an EN fall with CLK low, where a floating node of its master latch is pumped about
@@ -179,7 +180,7 @@ control at an EN fall with CLK low, where a floating node of its master latch is
 commit 3362b3f), and so does every other register and latch of the kit at tt and slow, so no
 control built from the kit's cells can meet the row. The pump's own devices and the phase
 generator's stay within 1.1 x VDD over start-up, range changes, restarts and power-down. The 70%
-efficiency stretch is missed (64.5%) and the 20 mV ripple stretch is met. Both ranges are judged
+efficiency stretch is missed (64.0%) and the 20 mV ripple stretch is met. Both ranges are judged
 over 0.2 to 0.6 us from an initial state near their settled level. A run whose two halves of
 that window differ by more than 1 mV runs on, once, to 1 us and is judged over 0.6 to 1.0 us,
 and fails if the halves of that window still differ by more than 1 mV.
@@ -203,7 +204,7 @@ Start-up
 
 .. image:: startup.png
 
-VDD ramps from zero in 0.2 us with EN low, and EN rises at 0.3 us under a 100 uA load (CI run 13,
+VDD ramps from zero in 0.2 us with EN low, and EN rises at 0.3 us under a 100 uA load (CI run 22,
 ``startup`` bench). Before EN rises the bypasses hold OUT about two thresholds below VDD.
 After the 8 clocks of rest the soft start lifts the plate swing to about one NMOS threshold and
 ramps it to VDD, and OUT reaches 90% of its final value 0.88 / 1.27 / 0.66 us after EN rises at
@@ -296,7 +297,7 @@ to 2.91 V.
 Efficiency and supply current
 -----------------------------
 
-At tt and 100 uA (CI run 13, ``hi`` bench) the pump draws 0.533 mW and delivers 0.344 mW, 64.5%.
+At tt and 100 uA (CI run 22, ``hi`` bench) the pump draws 0.537 mW and delivers 0.343 mW, 64.0%.
 The supply current splits by block as follows. The reverse charge through the cells' rails at
 the plate crossings is 220 fC per edge.
 
@@ -306,13 +307,15 @@ the plate crossings is 220 fC per edge.
    * - Branch
      - Current
    * - drivers and soft start
-     - 315 uA
+     - 317 uA
    * - doubler refill switches
-     - 101 uA
+     - 102 uA
    * - phase generator and control
      - 29 uA
    * - bleeder (returned to VDD)
      - -1 uA
+   * - error amplifier, off while REG is low
+     - under 0.1 uA
 
 Efficiency rises with load, from 33% at 25 uA to 72% at 150 uA at tt (`doc/load.rst`, from the
 plain-synthesis control, which draws about 5 uA less than the routed one, so those figures are
@@ -379,7 +382,7 @@ load. The ``park_load`` bench holds EN low for 2 us under 100 uA and then raises
 CLK stops from 0.29 us after EN falls until 0.21 us before it rises, which changes nothing in the
 parked pump, since RUN0 holds every phase output low.
 
-.. list-table:: EN held low for 2 us under 100 uA (CI run 13, ``park_load``)
+.. list-table:: EN held low for 2 us under 100 uA (CI run 22, ``park_load``)
    :header-rows: 1
 
    * - Figure
@@ -391,21 +394,21 @@ parked pump, since RUN0 holds every phase output low.
      - 0.93 V
      - 0.65 V
    * - junction current into the OUT n-well, peak / mean
-     - 35.5 / 18.2 uA
-     - 47.2 / 20.4 uA
-     - 26.7 / 12.9 uA
+     - 35.8 / 18.3 uA
+     - 47.4 / 20.5 uA
+     - 27.0 / 13.0 uA
    * - junction current into the V2 n-wells, peak / mean
      - 0.4 / 0.06 uA
-     - 1.3 / 0.23 uA
-     - 1.3 / 0.25 uA
+     - 1.2 / 0.22 uA
+     - 1.3 / 0.26 uA
    * - largest forward bias at the restart that follows
      - 0.88 V
      - 0.95 V
-     - 0.73 V
+     - 0.72 V
    * - worst stress of the pump's devices
-     - 1.075 x VDD
-     - 1.084 x VDD
-     - 1.074 x VDD
+     - 1.072 x VDD
+     - 1.086 x VDD
+     - 1.073 x VDD
 
 The rest of the load current reaches OUT through device channels, which the bench does not split
 by device. The forward bias at the restart after such a park, and after any EN pulse under load,
@@ -421,7 +424,7 @@ After an EN pulse the control holds the pump at rest for 8 clocks (165 to 176 ns
 while the discharge block returns the rails, and then the soft start ramps again. Every restart
 deck pulses EN low for 200 ns.
 
-.. list-table:: Restarts (CI run 13)
+.. list-table:: Restarts (CI run 22)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -430,29 +433,29 @@ deck pulses EN low for 200 ns.
      - largest forward bias (tt / slow / fast)
      - OUT - V2 at the release (tt / slow / fast)
    * - restart_p1, no load, EN falls in P1
-     - 1.075 / 1.083 / 1.084
+     - 1.072 / 1.084 / 1.084
      - 0.35 / 0.43 / 0.24 V
      - 0.56 / 0.62 / 0.47 V
    * - restart_p2, no load, EN falls in P2
-     - 1.075 / 1.083 / 1.084
+     - 1.072 / 1.084 / 1.084
      - 0.44 / 0.46 / 0.35 V
      - 0.56 / 0.62 / 0.48 V
    * - restart_lo, low range, 20 uA
-     - 1.075 / 1.086 / 1.084
+     - 1.072 / 1.082 / 1.084
      - 0.44 / 0.46 / 0.36 V
-     - 0.52 / 0.55 / 0.45 V
+     - 0.52 / 0.54 / 0.44 V
    * - restart_bleed, EN raised in the low range while the rails return, then RNG high
-     - 1.075 / 1.085 / 1.084
+     - 1.072 / 1.085 / 1.084
      - 0.44 / 0.46 / 0.35 V
-     - 0.54 / 0.60 / 0.44 V
+     - 0.53 / 0.60 / 0.44 V
    * - restart_load_p1, 100 uA
-     - 1.075 / 1.084 / 1.074
-     - 0.58 / 0.95 / 0.39 V
-     - 0.17 / -0.09 / 0.24 V
+     - 1.072 / 1.086 / 1.073
+     - 0.60 / 0.95 / 0.39 V
+     - 0.16 / -0.09 / 0.24 V
    * - restart_load_p2, 100 uA
-     - 1.075 / 1.082 / 1.075
-     - 0.57 / 0.95 / 0.35 V
-     - 0.20 / -0.06 / 0.25 V
+     - 1.072 / 1.084 / 1.074
+     - 0.59 / 0.95 / 0.35 V
+     - 0.19 / -0.06 / 0.25 V
 
 At no load the restarts meet both bounds at every corner. Under 100 uA they do not at tt and
 slow, and meet them at fast: while the
@@ -469,7 +472,7 @@ The worst \|Vgs\|, \|Vgd\| and \|Vds\| of each device class over the ``stress`` 
 zero under 100 uA, range changes at 100 and 20 uA, power-down), and the highest junction-to-
 substrate voltage (drain or source of an NMOS, n-well of a PMOS). The forward column covers the
 whole deck, the VDD ramp before EN rises included, which the forward-bias rows leave out.
-Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 13.
+Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
 
 .. list-table:: Stress map at tt (VDD 1.20 V)
    :header-rows: 1
@@ -502,48 +505,48 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 13.
    * - core (extracted: tripler cells and drivers), NMOS
      - 22
      - 1.255
-     - 1.254
-     - 1.240
+     - 1.253
+     - 1.239
      - 1.045
-     - 3.586
+     - 3.584
      - 0.153
    * - core (extracted: tripler cells and drivers), PMOS
      - 28
      - 1.254
-     - 1.254
-     - 1.219
+     - 1.253
+     - 1.218
      - 1.045
-     - 3.561
+     - 3.560
      - 0.311
    * - discharge, NMOS
      - 9
      - 1.244
      - 1.244
      - 1.244
-     - 1.037
-     - 3.578
-     - 0.209
+     - 1.036
+     - 3.577
+     - 0.210
    * - discharge, PMOS
      - 15
-     - 1.287
-     - 1.241
-     - 1.248
-     - 1.073
-     - 3.568
-     - 0.319
+     - 1.286
+     - 1.240
+     - 1.245
+     - 1.071
+     - 3.566
+     - 0.320
    * - doubler cells, NMOS
      - 6
      - 1.204
      - 1.205
      - 1.204
      - 1.004
-     - 2.405
+     - 2.404
      - 0.001
    * - doubler cells, PMOS
      - 4
-     - 1.195
+     - 1.194
      - 1.205
-     - 1.195
+     - 1.194
      - 1.004
      - 2.390
      - 0.348
@@ -551,18 +554,34 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 13.
      - 8
      - 1.255
      - 1.253
-     - 1.234
+     - 1.235
      - 1.045
-     - 1.234
+     - 1.235
      - 0.111
    * - doubler drivers, PMOS
      - 8
      - 1.254
      - 1.253
-     - 1.223
+     - 1.222
      - 1.045
      - 1.200
-     - 0.034
+     - 0.035
+   * - error amplifier, NMOS
+     - 29
+     - 1.213
+     - 1.264
+     - 1.203
+     - 1.054
+     - 1.213
+     - 0.065
+   * - error amplifier, PMOS
+     - 23
+     - 1.228
+     - 1.264
+     - 1.265
+     - 1.054
+     - 1.200
+     - 0.013
    * - phase generator, NMOS
      - 56
      - 1.266
@@ -574,27 +593,27 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 13.
    * - phase generator, PMOS
      - 64
      - 1.266
-     - 1.265
+     - 1.264
      - 1.266
      - 1.055
      - 1.200
-     - 0.117
+     - 0.122
    * - soft start, NMOS
-     - 8
-     - 1.289
-     - 1.289
-     - 1.289
-     - 1.074
-     - 1.289
-     - 0.058
+     - 11
+     - 1.286
+     - 1.286
+     - 1.286
+     - 1.071
+     - 1.286
+     - 0.070
    * - soft start, PMOS
-     - 7
+     - 10
+     - 1.231
+     - 1.239
      - 1.228
-     - 1.289
-     - 1.228
-     - 1.074
+     - 1.032
      - 1.200
-     - 0.089
+     - 0.086
 
 .. list-table:: Stress map at slow (VDD 1.08 V)
    :header-rows: 1
@@ -629,32 +648,32 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 13.
      - 1.140
      - 1.139
      - 1.114
-     - 1.055
-     - 3.236
-     - 0.177
+     - 1.056
+     - 3.235
+     - 0.173
    * - core (extracted: tripler cells and drivers), PMOS
      - 28
-     - 1.136
+     - 1.137
      - 1.139
      - 1.107
      - 1.054
-     - 3.207
+     - 3.206
      - 0.470
    * - discharge, NMOS
      - 9
-     - 1.115
      - 1.118
-     - 1.149
-     - 1.064
+     - 1.119
+     - 1.150
+     - 1.065
      - 3.226
-     - 0.328
+     - 0.329
    * - discharge, PMOS
      - 15
-     - 1.152
-     - 1.118
+     - 1.154
+     - 1.119
      - 1.171
-     - 1.084
-     - 3.215
+     - 1.085
+     - 3.214
      - 0.388
    * - doubler cells, NMOS
      - 6
@@ -677,7 +696,7 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 13.
      - 1.140
      - 1.139
      - 1.125
-     - 1.055
+     - 1.056
      - 1.125
      - 0.104
    * - doubler drivers, PMOS
@@ -688,6 +707,22 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 13.
      - 1.059
      - 1.080
      - 0.045
+   * - error amplifier, NMOS
+     - 29
+     - 1.093
+     - 1.128
+     - 1.086
+     - 1.045
+     - 1.093
+     - 0.049
+   * - error amplifier, PMOS
+     - 23
+     - 1.103
+     - 1.128
+     - 1.129
+     - 1.045
+     - 1.080
+     - 0.203
    * - phase generator, NMOS
      - 56
      - 1.167
@@ -695,31 +730,31 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 13.
      - 1.174
      - 1.087
      - 1.174
-     - 0.084
+     - 0.086
    * - phase generator, PMOS
      - 64
-     - 1.162
+     - 1.161
      - 1.164
-     - 1.162
-     - 1.078
+     - 1.161
+     - 1.077
      - 1.080
-     - 0.098
+     - 0.099
    * - soft start, NMOS
-     - 8
-     - 1.162
-     - 1.162
-     - 1.162
-     - 1.076
-     - 1.162
-     - 0.059
+     - 11
+     - 1.161
+     - 1.161
+     - 1.161
+     - 1.075
+     - 1.161
+     - 0.067
    * - soft start, PMOS
-     - 7
-     - 1.104
-     - 1.162
-     - 1.112
-     - 1.076
+     - 10
+     - 1.129
+     - 1.122
+     - 1.108
+     - 1.045
      - 1.080
-     - 0.083
+     - 0.081
 
 .. list-table:: Stress map at fast (VDD 1.32 V)
    :header-rows: 1
@@ -753,9 +788,9 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 13.
      - 22
      - 1.431
      - 1.431
-     - 1.362
+     - 1.361
      - 1.084
-     - 3.933
+     - 3.931
      - 0.132
    * - core (extracted: tripler cells and drivers), PMOS
      - 28
@@ -763,60 +798,76 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 13.
      - 1.431
      - 1.333
      - 1.084
-     - 3.913
+     - 3.910
      - 0.222
    * - discharge, NMOS
      - 9
-     - 1.368
-     - 1.368
-     - 1.368
+     - 1.367
+     - 1.367
+     - 1.367
      - 1.036
-     - 3.923
-     - 0.077
+     - 3.921
+     - 0.078
    * - discharge, PMOS
      - 15
-     - 1.403
-     - 1.363
-     - 1.363
+     - 1.404
+     - 1.362
+     - 1.362
      - 1.063
-     - 3.917
-     - 0.160
+     - 3.915
+     - 0.166
    * - doubler cells, NMOS
      - 6
-     - 1.316
-     - 1.318
-     - 1.316
-     - 0.999
-     - 2.637
+     - 1.315
+     - 1.317
+     - 1.315
+     - 0.998
+     - 2.636
      - 0.005
    * - doubler cells, PMOS
      - 4
-     - 1.316
-     - 1.318
-     - 1.316
-     - 0.999
-     - 2.630
+     - 1.315
+     - 1.317
+     - 1.315
+     - 0.998
+     - 2.629
      - 0.363
    * - doubler drivers, NMOS
      - 8
      - 1.358
-     - 1.389
+     - 1.388
      - 1.346
-     - 1.052
+     - 1.051
      - 1.346
-     - 0.108
+     - 0.109
    * - doubler drivers, PMOS
      - 8
-     - 1.390
      - 1.389
-     - 1.337
+     - 1.388
+     - 1.336
      - 1.053
      - 1.320
      - 0.026
+   * - error amplifier, NMOS
+     - 29
+     - 1.333
+     - 1.414
+     - 1.323
+     - 1.071
+     - 1.354
+     - 0.095
+   * - error amplifier, PMOS
+     - 23
+     - 1.344
+     - 1.414
+     - 1.415
+     - 1.072
+     - 1.320
+     - 0.034
    * - phase generator, NMOS
      - 56
      - 1.380
-     - 1.389
+     - 1.388
      - 1.364
      - 1.052
      - 1.380
@@ -824,33 +875,94 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 13.
    * - phase generator, PMOS
      - 64
      - 1.373
-     - 1.390
-     - 1.390
+     - 1.389
+     - 1.389
      - 1.053
      - 1.320
      - 0.061
    * - soft start, NMOS
-     - 8
-     - 1.382
-     - 1.382
-     - 1.382
-     - 1.047
-     - 1.382
-     - 0.051
+     - 11
+     - 1.378
+     - 1.377
+     - 1.378
+     - 1.044
+     - 1.378
+     - 0.071
    * - soft start, PMOS
-     - 7
+     - 10
      - 1.343
-     - 1.382
+     - 1.360
      - 1.343
-     - 1.047
+     - 1.031
      - 1.320
-     - 0.062
+     - 0.058
 
 The junctions to substrate reach 3VDD (3.9 V at fast) on the core's tripler drains and the OUT
 n-wells, against the kit's junction breakdown of about 12 V. Above 1.1 x VDD are only the
 control's kit cells, whose stack nodes are pumped past the rails at clock edges and clears. The
 phase generator keeps every stack node driven by a keeper and loaded by 6 fF, so it stays within
 1.1 x VDD.
+
+Regulated mode
+--------------
+
+With REG high the pump is meant to hold OUT at 5 x VREF (2.9 V at VREF 0.58 V) by setting the
+plate swing. The error amplifier compares OUT/5 from a rhigh divider with VREF and drives the
+gate of the soft start's header, whose Miller capacitor makes the pair a two-stage amplifier.
+The swing is regulated rather than the clock, since a skipped stretch would let the idle flying
+capacitors refill to the open-loop level and step OUT by about 200 mV at tt when it ends. This
+mode is not qualified, and REG must be tied low: its whole-pump start-up does not yet settle
+(at tt under 100 uA OUT first rises to 3.417 V and is still 2.96 V at 3.4 us, a scratch run of
+the regulated start-up on commit 799e5f7), and its whole-pump benches are not run.
+
+The divider stays on in both modes. It draws 1.1 uA from OUT in the open loop, which costs 1.3 mV
+of output and 0.46 points of efficiency at tt and 100 uA (CI run 22 against CI run 19, commit
+5506def, before the regulated mode's blocks). The amplifier alone, in its block benches:
+
+.. list-table:: Error amplifier (CI run 22)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - DC gain, FB to VDRV through the header, worse of full and light load
+     - at least 60 dB
+     - 74.5 dB
+     - 69.2 dB
+     - 61.0 dB
+   * - Phase margin of the block loop, VDRV fed back through a rhigh divider
+     - at least 60 degrees
+     - 69.5
+     - 63.8
+     - 61.5
+   * - Crossover of that loop
+     -
+     - 519 kHz
+     - 406 kHz
+     - 779 kHz
+   * - Reference current
+     - 0.1 to 0.6 uA
+     - 0.217 uA
+     - 0.133 uA
+     - 0.449 uA
+   * - Supply current, enabled
+     - at most 5 uA
+     - 1.81 uA
+     - 1.41 uA
+     - 3.33 uA
+   * - Supply current, REG low
+     -
+     - 12 nA
+     - 6 nA
+     - 288 nA
+   * - OUT-referred error with mismatch, 8 fixed-seed samples
+     - within 2%
+     - 0.24 to 1.31%
+     -
+     -
 
 Control logic
 -------------
@@ -862,7 +974,7 @@ through the kit's stock OpenROAD flow, and the whole-pump benches simulate the t
 routed netlist, with the flow's port buffers, clock tree and one hold buffer. Through them run0
 and run1 leave about 411 ps after CLK rises at tt, 200 ps later than from the plain synthesis.
 
-.. list-table:: Control logic (CI run 13)
+.. list-table:: Control logic (CI run 22)
    :header-rows: 1
 
    * - Figure
@@ -896,7 +1008,7 @@ Area
 
 The core is drawn (`make layout`): 226.985 um by 134.585 um, 0.0306 mm2, with its four flying
 capacitors as 4.5 pF units in a common-centroid array and the OUT n-wells ringed by substrate
-ties. It is DRC clean in the kit's deck and matches its schematic in LVS (CI run 13). The other
+ties. It is DRC clean in the kit's deck and matches its schematic in LVS (CI run 22). The other
 blocks are not drawn. Their capacitors alone take 0.078 mm2 of cap_cmim (four 9 pF doubler
 halves, the 22 pF V2 reservoir, the 40 pF output capacitor and the 20 pF VDRV reservoir), so the
 whole IP is estimated at about 0.11 to 0.12 mm2. The routed control is 521 um2 of cells in a

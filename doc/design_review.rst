@@ -233,7 +233,7 @@ Everything else is the hand estimate of the review.
        1.08 V with VREF at 0.55 and 0.60 V.
      - A wide NMOS pair (W/L 20, 20 um2 each) in weak inversion: ``erramp_ac`` at slow (VREF
        0.58 V) holds the loop with 69.2 dB and 63.8 degrees, and ``erramp_start`` starts the
-       reference in 30 ns at slow (CI run 21, commit 8cc390d). Still to be covered: ``reg`` at
+       reference in 30 ns at slow (CI runs 21 and 22). Still to be covered: ``reg`` at
        slow with VREF 0.55 V and the regulated matrix's crossings, which are not built.
    * - R18
      - One tail current cannot set both the soft-start ramp and the loop: at the ramp's 1.5 uA
@@ -243,7 +243,7 @@ Everything else is the hand estimate of the review.
      - The soft start keeps its own sink on GATE until FB first reaches VREF, and the error
        amplifier's transconductance and compensation are set for the loop alone.
      - ``erramp_ac`` (block loop crossover 406 to 779 kHz, margin 61.5 to 69.5 degrees at the
-       three corners, CI run 21). The hand-over at FB = VREF does not work in the whole pump: at
+       three corners, CI runs 21 and 22). The hand-over at FB = VREF does not work in the whole pump: at
        tt under 100 uA VDRV has reached 1.18 V by the time FB reaches VREF and OUT peaks at
        3.417 V (``doc/failures.rst``, The regulated start-up hands over after the ramp has
        ended), so the fix needs another start-up. Still to be covered: ``reg`` in both ranges
@@ -266,7 +266,7 @@ Everything else is the hand estimate of the review.
      - ``erramp_ac`` feeds back through a transistor-level rhigh divider that puts VDRV at each
        corner's regulated value, and the loop's margin comes from the model's averaged loop gain
        and from ``reg``'s load steps in both ranges.
-     - ``erramp_ac`` at every corner in CI run 21: the rhigh divider puts VDRV at 0.864 /
+     - ``erramp_ac`` at every corner in CI runs 21 and 22: the rhigh divider puts VDRV at 0.864 /
        0.923 / 0.808 V at tt / slow / fast, DC gain 74.5 / 69.2 / 61.0 dB and margin 69.5 /
        63.8 / 61.5 degrees, the worse of full and light load. Still to be covered: ``reg``'s
        load steps in both ranges, not built.
@@ -279,8 +279,8 @@ Everything else is the hand estimate of the review.
      - The open-loop group, first: CI run 19 (commit 5506def) took 1406 s and 152.0 CPU minutes
        on 8 cores, against 2890 s and 292 CPU minutes before (CI run 10, commit b158302: 1538 s
        and 169.3). erramp's 58 devices, evaluated in every whole-pump bench while it is off, and
-       its block benches took that to 173.5 CPU minutes in CI run 21 (with two other
-       simulations beside it). The offset's mismatch runs on a block bench (``erramp_offset``).
+       its block benches took that to 176.5 CPU minutes and 1614 s in CI run 22 (commit 9bb46fc,
+       quiet host), 23.5 CPU minutes under the budget. The offset's mismatch runs on a block bench (``erramp_offset``).
        The chained ``reg`` decks (13 and 16 us) would take about 3 CPU hours with the control
        as transistors; its gate-level netlist under Icarus halves that (README, Regulated mode).
        Still to be covered: the regulated whole-pump benches, not in CI.

@@ -617,7 +617,9 @@ a row reads the same at every corner but ``restart_load_p2``'s ratio_phase at tt
 against 1.05484, a phase generator peak after 1.1 us, far under its 1.1 limit). CI run 19
 (commit 5506def) took 1406 s and 152.0 CPU minutes with 0.3% steal, with every row value that
 signoff prints the same as run 15's but that one, so a host 25% slower than this one still lands
-inside both budgets. The regulated benches need their own room on top of this.
+inside both budgets. erramp's 58 devices, which every whole-pump bench carries from CI run 20
+on, took CI run 22 (commit 9bb46fc) to 1614 s and 176.5 CPU minutes on a quiet host. The
+regulated benches need their own room on top of this.
 
 The error amplifier's enable stack node pumped below VSS
 --------------------------------------------------------

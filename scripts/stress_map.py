@@ -14,6 +14,7 @@ CLASSES = [
     ("control (kit cells)", r"^xdut\.xctrl\."),
     ("phase generator", r"^xdut\.xpg\."),
     ("soft start", r"^xdut\.xss\."),
+    ("error amplifier", r"^xdut\.xea\."),
     ("discharge", r"^xdut\.xdis\."),
     ("doubler drivers", r"^xdut\.xd[ab][01]\."),
     ("doubler cells", r"^xdut\.xdbl[01]\."),

@@ -68,14 +68,15 @@ supply current by block.
 
 ## Results
 
-The figures come from CI run 21: `.ci/run` in a fresh clone of commit 8cc390d on 2026-12-26, with
+The figures come from CI run 22: `.ci/run` in a fresh clone of commit 9bb46fc on 2026-12-26, with
 an empty HOME, the core drawn, extracted by signoff and simulated in place of its schematic in
-every whole-pump bench, and the control logic as the transistors of its routed netlist. Both of
-its sign-off runs ended `SIGNOFF OPEN`, with only the rows of `signoff/pending` failed. It is the
-first run with the regulated mode's blocks in the top level and REG tied low: the divider's
+every whole-pump bench, and the control logic as the transistors of its routed netlist. Both of its
+sign-off runs ended `SIGNOFF OPEN`, with only the rows of `signoff/pending` failed, and CI run 21
+on commit 8cc390d, with the same circuits and benches, gave every row value the same. These are the
+first green runs with the regulated mode's blocks in the top level and REG tied low: the divider's
 1.1 uA from OUT costs 1.3 mV of output and 0.46 points of efficiency at tt against CI run 19
-(3.4344 V and 64.00% against 3.4357 V and 64.46%), and the model, which does not carry the
-divider yet, moved from 0.19% to 0.23%. Corners are
+(3.4344 V and 64.00% against 3.4357 V and 64.46%), and the model, which does not carry the divider
+yet, moved from 0.19% to 0.23%. Corners are
 tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res wcs, cap bcs) and fast (ff, 1.32 V, 125 C, res
 bcs, cap wcs). A row marked at 1.08 V runs each corner at VDD 1.08 V. Every figure is on the
 transistors with the extracted core and the other analog blocks as schematics, except the
@@ -136,13 +137,13 @@ since the discharge block's wells follow the higher of their rails and one NMOS 
 latch in the park under load (fifth attempt, `doc/failures.rst`); the fourth attempt, the wells
 alone, overstressed that latch (CI run 9, below).
 
-The planted faults are caught in CI run 21 (commit 8cc390d), as they were in CI run 14 (commit
+The planted faults are caught in CI runs 21 and 22, as they were in CI run 14 (commit
 766bf4b): the doubler's n-wells on VDD by vout_hi, the rest count that no longer waits for the
 synchroniser (`tests/faults/rest_count_ungated.patch`) by ctrl_bench, the predriver drawn with 1.3
 um channels (`tests/faults/predriver_long_channel.patch`) by efficiency, and the drawn core's
 supply rails too close (`tests/faults/in_rails_close.patch`) by DRC. erramp's input pair with FB
-and VREF swapped (`tests/faults/erramp_pair_swapped.patch`) is caught by erramp_pm_deg in CI run
-21: the block loop then finds no locked operating point at tt and slow and no loop crossover at
+and VREF swapped (`tests/faults/erramp_pair_swapped.patch`) is caught by erramp_pm_deg in CI runs
+21 and 22: the block loop then finds no locked operating point at tt and slow and no loop crossover at
 fast, so the bench gives no margin at any corner. The predriver fault also moves the model: its
 doubler loss grows from 0.019 to 0.046 of f C VDD (`make model CORNER=tt` on a patched copy of
 commit ad61832: efficiency 56.2%, OUT 3.404 V). A slip tried first for the model fault, the
@@ -170,6 +171,7 @@ gave no efficiency. The steady benches now run on to 1 us when OUT has not settl
 | CI run 19, the restart decks cut short | 5506def | 1406 s (core 159 s, ledrail 1346 s) | 152.0 min |
 | CI run 20, `SIGNOFF FAIL` (pump_* rows: erramp's enable stack node), two other simulations beside it | f179fac | 1807 s (core 185 s, ledrail 1751 s) | 178.8 min |
 | CI run 21, erramp's enable mended, two other simulations beside it | 8cc390d | 1756 s (core 186 s, ledrail 1703 s) | 173.5 min |
+| CI run 22, documents only changed since CI run 21 | 9bb46fc | 1614 s (core 180 s, ledrail 1559 s) | 176.5 min |
 
 CI runs 9 to 19 used 8 cores with no other simulation beside them, and runs 20 and 21 had two
 ngspice runs of the regulated start-up beside them for most of their time. Runs 10 to 12 gave the
@@ -185,14 +187,17 @@ and took real 23 min 26 s, user 150 min 58 s, sys 1 min 1 s, with 0.3% steal: 48
 6.6 minutes of wall time under the budgets on a quiet host, so a host 25% slower than this one
 still lands inside both. From run 20 on every whole-pump bench also carries erramp's 58 devices
 (617 in all against 559), which are evaluated while it is off, so the same decks cost about 10%
-more. The regulated benches still need their own room. The CPU time is the user and system time of
-every process that `.ci/run` started, which it prints at the end, and each configuration's log ends
-with its own wall and CPU time. The benches now run only as long as their figures need: the restart
-decks stop about 0.4 us after the release, the parked-under-load deck stops CLK while it is parked,
-the steady benches start from a settled state and are judged over 0.2 to 0.6 us (a run that has not
-settled by then runs on, once, to 1 us and is judged over 0.6 to 1.0 us), the start-up bench runs 3
-us at a 0.5 ns ceiling, and the whole-pump decks use the KLU solver (`doc/failures.rst`, CI past
-its CPU budget). The control's 324 transistors are still most of every whole-pump bench's cost.
+more: run 22, on a quiet host (0.3% steal), took real 26 min 54 s, user 175 min 30 s, sys 1 min 0
+s, which leaves 23.5 CPU minutes and 3.1 minutes of wall time under the budgets. The regulated
+whole-pump benches do not fit in that room with the control as transistors (Regulated mode, below).
+The CPU time is the user and system time of every process that `.ci/run` started, which it prints
+at the end, and each configuration's log ends with its own wall and CPU time. The benches now run
+only as long as their figures need: the restart decks stop about 0.4 us after the release, the
+parked-under-load deck stops CLK while it is parked, the steady benches start from a settled state
+and are judged over 0.2 to 0.6 us (a run that has not settled by then runs on, once, to 1 us and is
+judged over 0.6 to 1.0 us), the start-up bench runs 3 us at a 0.5 ns ceiling, and the whole-pump
+decks use the KLU solver (`doc/failures.rst`, CI past its CPU budget). The control's 324
+transistors are still most of every whole-pump bench's cost.
 
 The datasheet, `doc/datasheet.rst`, gives both ranges, output against load with the model beside
 the transistors, start-up, ripple, efficiency, the bleed-down, the parked-under-load behaviour,
@@ -228,7 +233,7 @@ kit's NMOS have an Early voltage of only 1 to 2 V at these currents. It draws no
 or RUN0 is low, and GATE is then left to the soft start, so the open-loop pump works as before.
 After every release the soft start's own sink ramps VDRV until FB first reaches VREF, when erramp
 raises LOCK, takes GATE over and ends the ramp (DONE). Its block benches are in CI (rows erramp_*
-above, CI run 21): `erramp_ac` closes the loop from VDRV to FB through a rhigh divider set to each
+above, CI runs 21 and 22): `erramp_ac` closes the loop from VDRV to FB through a rhigh divider set to each
 corner's regulated VDRV, with the header, the 20 pF VDRV reservoir and the drivers' current as a
 DC sink at full and at light load.
 
