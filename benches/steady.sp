@@ -18,7 +18,7 @@ option reltol=1e-4 method=gear klu
 save v(out) v(vdd) i(vsup) i(vld) v(xdut.vddl) v(xdut.vddd) v(xdut.vddc) v(xdut.vddb)
 + v(xdut.v2d) v(xdut.v2) v(xdut.outc)
 * Runs on to 1 us, once, when OUT's halves of 0.2 to 0.6 us differ by more than 1 mV (SETTLED_V
-* of ledrail/post.py), as when a change moves the settled state away from steady.ic; the post
+* of ledrail/power.py), as when a change moves the settled state away from steady.ic; the post
 * step then judges 0.6 to 1.0 us. A settled run stops at 0.6 us.
 stop when time > 0.6u
 tran 0.1n 1u

@@ -7,11 +7,11 @@ import numpy as np
 
 from ledrail import LedrailError, events, parse_number, power, pulses, rawfile, regulation, ripple, stress
 from ledrail.events import settle_time
+from ledrail.power import unsettled
 
 PERIOD = 20e-9
 STEADY_WINDOW = (0.2e-6, 0.6e-6)   # after the initial state has settled
 STEADY_RUN_ON = (0.6e-6, 1.0e-6)   # judged instead when the steady deck ran on, not settled by 0.6 us
-SETTLED_V = 1e-3                    # the two halves of a judged window agree within this (V)
 STARTUP_FINAL = (2.6e-6, 3.0e-6)   # the value the start-up rises towards
 
 # Windows of the start-up and range deck, benches/stress.sp (s)
@@ -147,14 +147,6 @@ def steady(folder, figures, window=None):
             figures[f"idd_{name}_ua"] = 1e6 * power.average(time, current, start, stop)
     figures["qrev_fc_per_edge"] = 1e15 * reverse / edges
     return unsettled(figures["drift_mv"], start, stop)
-
-
-def unsettled(drift_mv, start, stop):
-    """The miss of a judged window whose halves differ by more than SETTLED_V, if they do."""
-    if abs(drift_mv) > 1e3 * SETTLED_V:
-        return [f"OUT moves {drift_mv:+.2f} mV between the halves of {1e6 * start:g} to {1e6 * stop:g} us, "
-                f"more than {1e3 * SETTLED_V:g} mV, so it has not settled"]
-    return []
 
 
 def startup(folder, figures):

@@ -54,6 +54,17 @@ def drift(time, y, start, stop):
     return average(time, y, middle, stop) - average(time, y, start, middle)
 
 
+SETTLED_V = 1e-3   # the two halves of a judged window agree within this (V)
+
+
+def unsettled(drift_mv, start, stop):
+    """The miss of a judged window whose halves differ by more than SETTLED_V, if they do."""
+    if abs(drift_mv) > 1e3 * SETTLED_V:
+        return [f"OUT moves {drift_mv:+.2f} mV between the halves of {1e6 * start:g} to {1e6 * stop:g} us, "
+                f"more than {1e3 * SETTLED_V:g} mV, so it has not settled"]
+    return []
+
+
 def efficiency_pct(p_out, p_in):
     if not p_in > 0:
         raise LedrailError(f"input power must be positive, got {p_in:g} W (check the supply current sign)")

@@ -4,13 +4,12 @@ import numpy as np
 
 from ledrail import LedrailError
 from ledrail.events import settle_time
-from ledrail.power import average, check_trace, drift
+from ledrail.power import average, check_trace, drift, unsettled
 from ledrail.pulses import crossings
 
 OUT_PER_VREF = 5
 PERIOD = 20e-9                 # clock period, the span of the ripple average
 SETTLED_WINDOW = 0.4e-6        # end of each load level, and before the first step
-SETTLED_V = 1e-3               # halves of a settled window agree within this
 SETTLED_GUARD = PERIOD         # between a settled window and the next load edge
 RECOVER_BAND = 0.01            # of the setpoint
 RING_BAND = 1e-3               # V past the settled value on each side before a crossing counts
@@ -155,10 +154,7 @@ def measure(time, out, steps, setpoint):
     levels = [average(time, out, start, stop) for start, stop in windows]
     misses = []
     for start, stop in windows:
-        moved = drift(time, out, start, stop)
-        if abs(moved) > SETTLED_V:
-            misses.append(f"OUT moves {1e3 * moved:+.2f} mV between the halves of {1e6 * start:g} to "
-                          f"{1e6 * stop:g} us, more than {1e3 * SETTLED_V:g} mV, so it has not settled")
+        misses += unsettled(1e3 * drift(time, out, start, stop), start, stop)
 
     figures = {"setpoint_v": setpoint}
     full = 100 * (levels[0] - setpoint) / setpoint
