@@ -173,6 +173,7 @@ gave no efficiency. The steady benches now run on to 1 us when OUT has not settl
 | CI run 21, erramp's enable mended, two other simulations beside it | 8cc390d | 1756 s (core 186 s, ledrail 1703 s) | 173.5 min |
 | CI run 22, documents only changed since CI run 21 | 9bb46fc | 1614 s (core 180 s, ledrail 1559 s) | 176.5 min |
 | CI run 23, documents and the stress map's classes only changed since CI run 22 | 5118d62 | 1569 s (core 178 s, ledrail 1510 s) | 173.3 min |
+| CI run 24, the settled-window check shared by the regulated figures | a9e9b5d | 1619 s (core 176 s, ledrail 1560 s) | 175.8 min |
 
 CI runs 9 to 19 used 8 cores with no other simulation beside them, and runs 20 and 21 had two
 ngspice runs of the regulated start-up beside them for most of their time. Runs 10 to 12 gave the
@@ -189,17 +190,18 @@ and took real 23 min 26 s, user 150 min 58 s, sys 1 min 1 s, with 0.3% steal: 48
 still lands inside both. From run 20 on every whole-pump bench also carries erramp's 58 devices
 (617 in all against 559), which are evaluated while it is off, so the same decks cost about 10%
 more: run 22, on a quiet host (0.3% steal), took real 26 min 54 s, user 175 min 30 s, sys 1 min 0
-s, which leaves 23.5 CPU minutes and 3.1 minutes of wall time under the budgets. Run 23, the last
-before this landing, took real 26 min 9 s and user 172 min 17 s with the same row values (0.3%
-steal). The regulated whole-pump benches do not fit in that room with the control as transistors
-(Regulated mode, below). The CPU time is the user and system time of every process that `.ci/run`
-started, which it prints at the end, and each configuration's log ends with its own wall and CPU
-time. The benches now run only as long as their figures need: the restart decks stop about 0.4 us
-after the release, the parked-under-load deck stops CLK while it is parked, the steady benches
-start from a settled state and are judged over 0.2 to 0.6 us (a run that has not settled by then
-runs on, once, to 1 us and is judged over 0.6 to 1.0 us), the start-up bench runs 3 us at a 0.5 ns
-ceiling, and the whole-pump decks use the KLU solver (`doc/failures.rst`, CI past its CPU budget).
-The control's 324 transistors are still most of every whole-pump bench's cost.
+s, which leaves 23.5 CPU minutes and 3.1 minutes of wall time under the budgets. Run 23 took real
+26 min 9 s and user 172 min 17 s, and run 24, the last before this landing, real 26 min 59 s and
+user 174 min 46 s, both with the same row values (0.3% steal). The regulated whole-pump benches do
+not fit in that room with the control as transistors (Regulated mode, below). The CPU time is the
+user and system time of every process that `.ci/run` started, which it prints at the end, and each
+configuration's log ends with its own wall and CPU time. The benches now run only as long as their
+figures need: the restart decks stop about 0.4 us after the release, the parked-under-load deck
+stops CLK while it is parked, the steady benches start from a settled state and are judged over 0.2
+to 0.6 us (a run that has not settled by then runs on, once, to 1 us and is judged over 0.6 to 1.0
+us), the start-up bench runs 3 us at a 0.5 ns ceiling, and the whole-pump decks use the KLU solver
+(`doc/failures.rst`, CI past its CPU budget). The control's 324 transistors are still most of every
+whole-pump bench's cost.
 
 The datasheet, `doc/datasheet.rst`, gives both ranges, output against load with the model beside
 the transistors, start-up, ripple, efficiency, the bleed-down, the parked-under-load behaviour,
