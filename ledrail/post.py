@@ -38,6 +38,9 @@ PLATE_SETTLE = 20e-9
 REST_BAND = 10e-3
 OFF_SETTLED = 100e-9
 
+# Rails held at rest from power-up, judged over the last half millisecond of the 2 ms run (s)
+REST_WINDOW = (1.5e-3, 2.0e-3)
+
 # Device groups that the stress figures print apart; every other device is the pump's
 GROUPS = {"ctrl": "xdut.xctrl.", "phase": "xdut.xpg."}
 
@@ -298,6 +301,26 @@ def off(folder, figures):
     return misses
 
 
+def rest_levels(wave, vdd):
+    """Each rail's mean offset from VDD over REST_WINDOW, and the rails still moving there."""
+    time = wave.time
+    if np.any(wave.vector("en") > 0.5 * vdd):
+        raise LedrailError("EN rises above VDD/2, the deck holds it low throughout")
+    figures, misses = {}, []
+    for name, node in (("out", "out"), ("v2", "xdut.v2")):
+        offset = wave.vector(node) - wave.vector("vdd")
+        figures[f"{name}_offset_mv"] = 1e3 * power.average(time, offset, *REST_WINDOW)
+        figures[f"{name}_drift_mv"] = 1e3 * power.drift(time, offset, *REST_WINDOW)
+        misses += unsettled(figures[f"{name}_drift_mv"], *REST_WINDOW, rail=name.upper())
+    return figures, misses
+
+
+def rest(folder, figures):
+    found, misses = rest_levels(rawfile.read(os.path.join(folder, "rest.raw")), applied_vdd())
+    figures.update(found)
+    return misses
+
+
 def reference_voltage(folder):
     """VREF of the run: the corner's own parameter, else the deck's .param vref."""
     text = os.environ.get("SIGNOFF_VREF")
@@ -347,7 +370,8 @@ def cpu_only(folder, figures):
     """A deck that prints its own figures; the post step adds the device count and the CPU time."""
 
 
-BENCHES = {"hi": steady, "lo": steady, "startup": startup, "off": off, "phasegen": cpu_only, "reg": reg}
+BENCHES = {"hi": steady, "lo": steady, "startup": startup, "off": off, "rest": rest, "phasegen": cpu_only,
+           "reg": reg}
 BENCHES.update({name: functools.partial(stress_run, bench=name) for name in STRESS_BENCHES})
 
 
@@ -368,7 +392,7 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
-    # A rail short of rest fails the step once every figure is out
+    # A rail short of rest or still moving fails the step once every figure is out
     for miss in misses:
         print(f"not reached: {miss}")
     return 1 if misses else 0
