@@ -9,7 +9,7 @@ Vclose vdrv dtop 0
 
 * The real divider alone, driven at the setpoint, for its ratio error
 Vset out 0 {5*vref}
-Xdiv out fbdiv 0 divider
+Xdiv out fbdiv vdd vdd 0 divider
 
 .nodeset v(xea.q)={vdd} v(xea.qb)=0
 

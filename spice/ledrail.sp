@@ -6,9 +6,8 @@ XPG CLK RUN0 RUN1 DONE P1_0 P2_0 P1_1 P2_1 VDDL VSS phasegen
 XSS RUN0 LOCK VDRV DONE GATE VDDD VSS softstart
 
 * REGULATION
-* Off while REG is low. The divider stays on, so FB never rises past OUT/5.
 XEA FB VREF REG RUN0 GATE LOCK VDDE VSS erramp
-XDIV OUT FB VSS divider
+XDIV OUT FB RUN0 VDDB VSS divider
 
 * DOUBLER STAGE
 XDA0 P1_0 BA0 VDRV VDDD VSS driver
