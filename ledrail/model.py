@@ -11,6 +11,7 @@ FLYING_C = 36e-12         # flying capacitance of one stage, both slices (F)
 V2_C = 22e-12             # V2 reservoir (F)
 OUT_C = 40e-12            # output capacitor (F)
 BLEEDER_R = 0.93e6        # each bleeder section, 680 squares of rhigh at 1360 ohm/sq (ohm)
+DIVIDER_R = 2.6e6         # the divider's four upper units, held on VDD while EN is low (ohm)
 
 
 @dataclasses.dataclass
@@ -244,7 +245,7 @@ def fit_tau(load, ripple_pp, slices=2):
 # BLEED-DOWN
 # With EN low each discharge switch is a PMOS whose gate sits on the lower rail, so it conducts
 # as a diode-connected device, beta/2 (dV - Vt)^2, until the difference falls to its threshold.
-# The bleeder sections then finish the return.
+# The bleeder sections then finish the return, with the divider's upper units from OUT to VDD.
 
 @dataclasses.dataclass
 class Discharge:
@@ -279,7 +280,7 @@ def bleed_down(pump, discharge, out0, v2_0, stop, dt=1e-9):
     while time < stop:
         top = switch_current(discharge.beta_out, discharge.threshold, out - v2) + (out - v2) / BLEEDER_R
         bottom = switch_current(discharge.beta_v2, discharge.threshold, v2 - vdd) + (v2 - vdd) / BLEEDER_R
-        rate_out = -top / OUT_C
+        rate_out = -(top + (out - vdd) / DIVIDER_R) / OUT_C
         rate_v2 = (top - bottom) / V2_C
         step = dt
         fastest = max(abs(rate_out), abs(rate_v2))

@@ -170,6 +170,18 @@ def test_bleed_down_ends_at_rest():
     assert np.all(outs >= v2s - 1e-9)
 
 
+def test_bleed_down_returns_out_through_the_divider():
+    # OUT level with V2 and both switches under their threshold: only the divider's upper units
+    # carry current at first, (OUT - VDD) / DIVIDER_R out of OUT_C
+    pump = pump_of(KNOWN["lossy"])
+    discharge = model.Discharge(beta_out=1e-3, beta_v2=2e-3, threshold=0.5)
+    start = pump.vdd + 0.3
+    time, v2s, outs = model.bleed_down(pump, discharge, start, start, 3e-3)
+    rate = (outs[1] - outs[0]) / (time[1] - time[0])
+    assert rate == pytest.approx(-0.3 / (model.DIVIDER_R * model.OUT_C), rel=1e-6)
+    assert v2s[1] < v2s[0]
+
+
 # BLOCK RUNS
 
 def case(name):
