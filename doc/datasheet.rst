@@ -90,7 +90,7 @@ Operating conditions
 After EN rises the control holds the pump at rest for 8 clocks, while the discharge block
 finishes returning the rails, and then the soft start ramps the plate swing to VDD in about
 0.5 us. When EN falls the phases stop at once with or without a clock, the plates are held at
-VSS, and the discharge block brings OUT to V2 and V2 to VDD.
+VSS, the discharge block brings OUT to V2 and V2 to VDD, and both rails then come to rest at VDD.
 
 Electrical characteristics
 --------------------------
@@ -328,12 +328,14 @@ Power-down and bleed-down
 When EN falls the phases stop at once, the plates are held at VSS, the soft start pulls VDRV to
 VSS and the discharge block closes its paths from OUT to V2 and from V2 to VDD. Each path is a
 PMOS with its gate on the lower rail, so it returns its rail quickly to within about a threshold
-of the next one and then turns off, and the bleeder sections take the rails the rest of the way.
+of the next one and then turns off. The bleeder sections take the rails the rest of the way,
+helped on OUT by the divider's four upper units, whose lower end the divider holds on VDD while
+the pump is stopped. No path then connects either rail to ground, so both come to rest at VDD.
 Every PMOS of the block sits in an n-well that follows the higher of its two rails, so none of
 its junctions is forward-biased while OUT lies under V2 or V2 under VDD, as at a start-up under
 load.
 
-.. list-table:: Bleed-down after EN falls, high range, no load, CLK stopped (make off on commit 79af15e, transistors)
+.. list-table:: Bleed-down after EN falls, high range, no load, CLK stopped (make off on commit 3a3917c, transistors)
    :header-rows: 1
 
    * - Figure
@@ -341,19 +343,19 @@ load.
      - slow
      - fast
    * - OUT before EN falls
-     - 3.560 V
-     - 3.206 V
-     - 3.911 V
+     - 3.558 V
+     - 3.205 V
+     - 3.909 V
    * - OUT within 10 mV of VDD
-     - 731 us
-     - 976 us
-     - 355 us
+     - 415 us
+     - 556 us
+     - 231 us
    * - V2 within 10 mV of VDD
-     - 603 us
-     - 825 us
-     - 299 us
+     - 370 us
+     - 498 us
+     - 201 us
    * - worst stress, pump devices
-     - 1.075 x VDD
+     - 1.072 x VDD
      - 1.080 x VDD
      - 1.083 x VDD
    * - worst stress, all devices (the control's flip-flops at the EN fall)
@@ -365,11 +367,13 @@ load.
      - 0.46 V
      - 0.34 V
 
-The model's bleed-down (make model on commit c420f9c) brings OUT within 10 mV of VDD in 375 /
-396 / 339 us at tt / slow / fast, about half the transistors' time, so for the bleed-down the
-model is optimistic. Its rails carry only the 22 pF reservoir and the 40 pF output capacitor, not
-the flying capacitors that the parked cells keep on them, and its bleeder sections are the
-nominal 0.93 Mohm at every corner. Which of these sets the difference was not run down.
+The model's bleed-down (make model on commit 033bd0b) brings OUT within 10 mV of VDD in 223 /
+235 / 199 us and V2 in 199 / 211 / 178 us at tt / slow / fast, about half the transistors' time
+at tt and slow and seven eighths of it at fast, so for the bleed-down the model is optimistic. Its
+rails carry only the 22 pF reservoir and the 40 pF output capacitor, not the flying capacitors
+that the parked cells keep on them, and its bleeder sections and the divider's upper units are
+their nominal 0.93 and 2.6 Mohm at every corner. Which of these sets the difference was not run
+down.
 
 Held low under load
 -------------------
@@ -915,7 +919,8 @@ mode is not qualified, and REG must be tied low: its whole-pump start-up does no
 (at tt under 100 uA OUT first rises to 3.417 V and is still 2.96 V at 3.4 us, a scratch run of
 the regulated start-up on commit 799e5f7), and its whole-pump benches are not run.
 
-The divider stays on in both modes. It draws 1.1 uA from OUT in the open loop, which costs 1.3 mV
+The divider is connected whenever the pump runs, in both modes, and its foot opens while EN is low,
+with FB then held on VDD (Power-down and bleed-down). It draws 1.1 uA from OUT in the open loop, which costs 1.3 mV
 of output and 0.46 points of efficiency at tt and 100 uA (CI run 22 against CI run 19, commit
 5506def, before the regulated mode's blocks). The amplifier alone, in its block benches:
 

@@ -681,3 +681,26 @@ pump's lag does not, so one bound cannot serve every corner. A slew current that
 with IREF, or a term on FB's rate of change in the boost path only, and a DONE that waits for the
 ramp in the low range, are the next things to try. The regulated whole-pump benches stay out of
 CI and in ``signoff/pending`` until the start-up settles at every corner in both ranges.
+
+The divider drained both rails at rest
+--------------------------------------
+
+With EN held low from power-up, no load and CLK stopped (``rest`` bench, ``signoff sim`` on
+commit 22bb60a), OUT rested 450 mV and V2 220 mV under VDD at tt, and 257 mV and 115 mV under it
+at fast. At slow both were still falling at 2 ms, 393 mV and 175 mV under VDD. The bleed-down
+table had been measured by ``make off`` on commit 79af15e, before the divider joined the top
+level, and no CI deck held EN low long enough for the rails to settle.
+
+Cause. The divider's five rhigh units, about 3.2 Mohm from OUT to VSS, stayed connected while the
+pump was stopped. At rest they were the only DC path from the rails to ground, so OUT settled
+where the string and the two bleeder sections from VDD divide, about VDD x 3.25 / (3.25 + 1.86)
+at tt.
+
+Fix. An NMOS at the foot of the string opens while RUN0 is low, and a PMOS then holds FB on VDD.
+The four upper units return OUT to VDD beside the bleeder, and FB stays on VDD instead of
+following OUT to 3VDD at erramp's input. On the tree of commit 3a3917c the ``rest`` bench puts
+OUT 0.5 / 0.3 / 0.1 mV and V2 0.5 / 0.3 / 0.05 mV under VDD at tt / slow / fast. ``make off``
+brings OUT within 10 mV of VDD 415 / 556 / 231 us after EN falls, against 731 / 976 / 355 us
+before the divider, with the pump's devices within 1.072 / 1.080 / 1.083 x VDD. The foot's
+on-resistance moves the divider's ratio by +0.04% (``erramp_offset`` at tt, 8 samples: 0.20 to
+1.27% against 0.24 to 1.31%).

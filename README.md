@@ -5,8 +5,8 @@ bias rail, at least 2.8 V at 100 uA, using sg13_lv devices only. Two cross-coupl
 stacked: a doubler lifts VDD to an internal 2VDD rail (V2), and a tripler of the same form sits on
 V2 and lifts it by one more VDD to OUT. Every flying capacitor's bottom plate swings 0 to VDD, so
 no gate oxide or channel sees more than one supply in steady state. A soft start ramps the drivers'
-supply after every enable, and while the pump is stopped a discharge block returns OUT to V2 and V2
-to VDD, so that every enable starts from rest. The pump runs at 50 MHz, and the core is built as
+supply after every enable, and while the pump is stopped a discharge block and a bleeder return OUT
+and V2 to rest at VDD, so that every enable starts from rest. The pump runs at 50 MHz, and the core is built as
 two equal slices, so RNG selects one slice (low range, 20 uA) or both (high range, 100 uA). With
 REG low the pump runs open loop. With REG high an error amplifier compares OUT/5 with VREF and sets
 the drivers' supply through the soft start's header, so that OUT is held at 5 x VREF by the plate
@@ -47,7 +47,7 @@ may change only while EN is low.
 | phasegen | `spice/phasegen.sp` | CLK RUN0 RUN1 DONE P1_0 P2_0 P1_1 P2_1 VDD VSS |
 | softstart | `spice/softstart.sp` | RUN0 LOCK VDRV DONE GATE VDD VSS |
 | erramp | `spice/erramp.sp` | FB VREF REG RUN0 GATE LOCK VDD VSS |
-| divider | `spice/divider.sp` | OUT FB VSS |
+| divider | `spice/divider.sp` | OUT FB RUN0 VDD VSS |
 | driver | `spice/driver.sp` | IN OUT VDRV VDD VSS |
 | doubler | `spice/doubler.sp` | A B V2 VDD VSS |
 | tripler | `spice/tripler.sp` | C D OUT V2 VSS |
@@ -223,7 +223,9 @@ of the sign-off run is `SIGNOFF OPEN`, and no release is cut.
 ## Regulated mode
 
 With REG high, erramp compares FB, OUT divided by five in `spice/divider.sp` (five rhigh units of
-about 650 kohm, 0.9 uA at 2.9 V), with VREF and steers the soft start's GATE. The soft start's
+about 650 kohm, 0.9 uA at 2.9 V), with VREF and steers the soft start's GATE. While RUN0 is low the
+divider's foot is open and FB is held on VDD, so the string never drains the rails to VSS at rest
+and FB never follows OUT above VDD. The soft start's
 header with its 1 pF Miller capacitor is the amplifier's second stage, so OUT is held at 5 x VREF
 by the plate swing VDRV (about 0.80 / 0.86 / 0.92 V at fast / tt / slow for 2.9 V), and the pump
 keeps its open-loop ripple. The swing is regulated rather than the clock: a skipped stretch lets
