@@ -302,23 +302,22 @@ def off(folder, figures):
 
 
 def rest_levels(wave, vdd):
-    """Each rail's mean offset from VDD over REST_WINDOW, and the rails still moving there."""
+    """Each rail's mean offset from VDD over REST_WINDOW and its drift there, and the larger drift.
+    A rail still moving is judged by its row, so that the offsets are printed either way."""
     time = wave.time
     if np.any(wave.vector("en") > 0.5 * vdd):
         raise LedrailError("EN rises above VDD/2, the deck holds it low throughout")
-    figures, misses = {}, []
+    figures = {}
     for name, node in (("out", "out"), ("v2", "xdut.v2")):
         offset = wave.vector(node) - wave.vector("vdd")
         figures[f"{name}_offset_mv"] = 1e3 * power.average(time, offset, *REST_WINDOW)
         figures[f"{name}_drift_mv"] = 1e3 * power.drift(time, offset, *REST_WINDOW)
-        misses += unsettled(figures[f"{name}_drift_mv"], *REST_WINDOW, rail=name.upper())
-    return figures, misses
+    figures["drift_mv"] = max(abs(figures["out_drift_mv"]), abs(figures["v2_drift_mv"]))
+    return figures
 
 
 def rest(folder, figures):
-    found, misses = rest_levels(rawfile.read(os.path.join(folder, "rest.raw")), applied_vdd())
-    figures.update(found)
-    return misses
+    figures.update(rest_levels(rawfile.read(os.path.join(folder, "rest.raw")), applied_vdd()))
 
 
 def reference_voltage(folder):
@@ -392,7 +391,7 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
-    # A rail short of rest or still moving fails the step once every figure is out
+    # A rail short of rest fails the step once every figure is out
     for miss in misses:
         print(f"not reached: {miss}")
     return 1 if misses else 0

@@ -57,10 +57,10 @@ def drift(time, y, start, stop):
 SETTLED_V = 1e-3   # the two halves of a judged window agree within this (V)
 
 
-def unsettled(drift_mv, start, stop, rail="OUT"):
+def unsettled(drift_mv, start, stop):
     """The miss of a judged window whose halves differ by more than SETTLED_V, if they do."""
     if abs(drift_mv) > 1e3 * SETTLED_V:
-        return [f"{rail} moves {drift_mv:+.2f} mV between the halves of {1e6 * start:g} to {1e6 * stop:g} us, "
+        return [f"OUT moves {drift_mv:+.2f} mV between the halves of {1e6 * start:g} to {1e6 * stop:g} us, "
                 f"more than {1e3 * SETTLED_V:g} mV, so it has not settled"]
     return []
 

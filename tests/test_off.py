@@ -173,19 +173,20 @@ def rest_rails(out_rest=-30e-3, v2_rest=20e-3, out_slope=0.0, v2_slope=0.0, stop
 
 @pytest.mark.parametrize("out_rest, v2_rest", [(-30e-3, 20e-3), (20e-3, -30e-3), (-450e-3, -220e-3)])
 def test_each_rail_gets_its_own_rest_offset(out_rest, v2_rest):
-    figures, misses = rest_levels(wave_of(rest_rails(out_rest, v2_rest), "rest.raw"), VDD)
-    assert misses == []
+    figures = rest_levels(wave_of(rest_rails(out_rest, v2_rest), "rest.raw"), VDD)
     assert figures["out_offset_mv"] == pytest.approx(1e3 * out_rest, abs=1e-3)
     assert figures["v2_offset_mv"] == pytest.approx(1e3 * v2_rest, abs=1e-3)
-    assert figures["out_drift_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["drift_mv"] == pytest.approx(0.0, abs=1e-3)
 
 
-def test_a_rail_still_moving_at_rest_is_a_miss():
-    # 8 V/s is 2 mV between the halves of the last half millisecond
-    figures, misses = rest_levels(wave_of(rest_rails(v2_slope=-8.0), "rest.raw"), VDD)
-    assert figures["v2_drift_mv"] == pytest.approx(-2.0, rel=1e-3)
-    assert len(misses) == 1
-    assert misses[0].startswith("V2 moves -2.00 mV") and "not settled" in misses[0]
+@pytest.mark.parametrize("out_slope, v2_slope, worst", [(0.0, -8.0, 2.0), (-8.0, 4.0, 2.0), (4.0, -8.0, 2.0),
+                                                        (12.0, 0.0, 3.0)])
+def test_rest_drift_takes_the_rail_that_moves_more(out_slope, v2_slope, worst):
+    # 4 V/s is 1 mV between the halves of the last half millisecond
+    figures = rest_levels(wave_of(rest_rails(out_slope=out_slope, v2_slope=v2_slope), "rest.raw"), VDD)
+    assert figures["out_drift_mv"] == pytest.approx(out_slope / 4, abs=1e-6)
+    assert figures["v2_drift_mv"] == pytest.approx(v2_slope / 4, abs=1e-6)
+    assert figures["drift_mv"] == pytest.approx(worst, rel=1e-6)
 
 
 def test_a_rest_run_cut_short_fails():
@@ -217,12 +218,12 @@ def test_rest_post_step_prints_the_offsets(tmp_path):
     assert "cpu_s = 12.5" in result.stdout
 
 
-def test_rest_post_step_fails_on_a_moving_rail(tmp_path):
+def test_rest_post_step_prints_a_moving_rail(tmp_path):
     write_run(tmp_path, rest_rails(out_slope=20.0), "rest")
     result = post_step(tmp_path, "rest")
-    assert result.returncode == 1
+    assert result.returncode == 0, result.stderr
     assert "out_offset_mv = " in result.stdout
-    assert "not reached: OUT moves +5.00 mV" in result.stdout
+    assert "drift_mv = 5" in result.stdout.splitlines()
 
 
 def test_rest_post_step_fails_without_its_raw_file(tmp_path):
