@@ -10,11 +10,12 @@ or channel sees more than one supply in steady state. The pump is clocked at 50 
 two equal slices. RNG runs both (high range, 100 uA) or one (low range, 20 uA). The flying
 capacitors, the V2 reservoir and the 40 pF output capacitor are part of the IP.
 
-Every figure below names the run that made it. "CI run 22" is `.ci/run` in a fresh clone of
-commit 9bb46fc, with the core drawn, extracted by signoff and simulated in place of its schematic,
+Every figure below names the run that made it. "CI run 26" is `.ci/run` in a fresh clone of
+commit 78991d0, with the core drawn, extracted by signoff and simulated in place of its schematic,
 the other analog blocks as schematics and the control logic as the transistors of its routed
-netlist, REG tied low. "CI run 13" is the same on commit 7b54df8, before the regulated mode's
-blocks, and "CI run 7" on commit 3c64e25, before the phase generator's keepers.
+netlist, REG tied low. "CI run 22" is the same on commit 9bb46fc, before the divider's foot
+switch, "CI run 13" on commit 7b54df8, before the regulated mode's blocks, and "CI run 7" on
+commit 3c64e25, before the phase generator's keepers.
 Model figures come from `make model CORNER=...` on commit c420f9c, and they are marked
 as the model's. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res wcs, cap bcs) and
 fast (ff, 1.32 V, 125 C, res bcs, cap wcs).
@@ -87,15 +88,17 @@ Operating conditions
      - 0 to 20 uA
      - curves to 40 uA below
 
-After EN rises the control holds the pump at rest for 8 clocks, while the discharge block
-finishes returning the rails, and then the soft start ramps the plate swing to VDD in about
-0.5 us. When EN falls the phases stop at once with or without a clock, the plates are held at
-VSS, the discharge block brings OUT to V2 and V2 to VDD, and both rails then come to rest at VDD.
+After EN rises the control holds the pump at rest for 8 clocks, while the discharge block goes
+on returning the rails, and then the soft start ramps the plate swing to VDD in about 0.5 us.
+After a 200 ns EN pulse at no load or 20 uA, OUT is still 0.44 to 0.62 V above V2 at the release
+and V2 0.41 to 0.60 V above VDD (restart decks, CI run 26). When EN falls the phases stop at once
+with or without a clock, the plates are held at VSS, the discharge block brings OUT to V2 and V2
+to VDD, and both rails then come to rest at VDD.
 
 Electrical characteristics
 --------------------------
 
-All rows are on transistors with the extracted core (CI run 22). A row marked 1.08 V runs every
+All rows are on transistors with the extracted core (CI run 26). A row marked 1.08 V runs every
 corner at VDD 1.08 V.
 
 .. list-table::
@@ -134,7 +137,7 @@ corner at VDD 1.08 V.
      - 2.5 mV
    * - Ripple at 100 uA with mismatch, 8 fixed-seed samples
      - at most 40 mV
-     - 6.9 to 7.3 mV
+     - 6.97 to 7.24 mV
      -
      -
    * - Rise from zero to 90% under 100 uA
@@ -155,7 +158,7 @@ corner at VDD 1.08 V.
    * - Worst \|Vgs\|, \|Vgd\|, \|Vds\| of the pump's devices over VDD
      - at most 1.1
      - 1.072
-     - 1.086
+     - 1.084
      - 1.084
    * - Worst of the phase generator's devices over VDD
      - at most 1.1
@@ -204,7 +207,7 @@ Start-up
 
 .. image:: startup.png
 
-VDD ramps from zero in 0.2 us with EN low, and EN rises at 0.3 us under a 100 uA load (CI run 22,
+VDD ramps from zero in 0.2 us with EN low, and EN rises at 0.3 us under a 100 uA load (CI run 26,
 ``startup`` bench). Before EN rises the bypasses hold OUT about two thresholds below VDD.
 After the 8 clocks of rest the soft start lifts the plate swing to about one NMOS threshold and
 ramps it to VDD, and OUT reaches 90% of its final value 0.88 / 1.27 / 0.66 us after EN rises at
@@ -297,7 +300,7 @@ to 2.91 V.
 Efficiency and supply current
 -----------------------------
 
-At tt and 100 uA (CI run 22, ``hi`` bench) the pump draws 0.537 mW and delivers 0.343 mW, 64.0%.
+At tt and 100 uA (CI run 26, ``hi`` bench) the pump draws 0.537 mW and delivers 0.343 mW, 64.0%.
 The supply current splits by block as follows. The reverse charge through the cells' rails at
 the plate crossings is 220 fC per edge.
 
@@ -331,6 +334,9 @@ PMOS with its gate on the lower rail, so it returns its rail quickly to within a
 of the next one and then turns off. The bleeder sections take the rails the rest of the way,
 helped on OUT by the divider's four upper units, whose lower end the divider holds on VDD while
 the pump is stopped. No path then connects either rail to ground, so both come to rest at VDD.
+With EN held low for 2 ms from power-up, no load and CLK stopped, OUT rests 0.52 / 0.26 / 0.10 mV
+and V2 0.51 / 0.35 / 0.05 mV under VDD at tt / slow / fast, and neither moves by more than 0.07 mV
+over the last 0.5 ms (CI run 26, ``rest`` bench; the rows allow 50 mV and 1 mV).
 Every PMOS of the block sits in an n-well that follows the higher of its two rails, so none of
 its junctions is forward-biased while OUT lies under V2 or V2 under VDD, as at a start-up under
 load.
@@ -386,7 +392,7 @@ load. The ``park_load`` bench holds EN low for 2 us under 100 uA and then raises
 CLK stops from 0.29 us after EN falls until 0.21 us before it rises, which changes nothing in the
 parked pump, since RUN0 holds every phase output low.
 
-.. list-table:: EN held low for 2 us under 100 uA (CI run 22, ``park_load``)
+.. list-table:: EN held low for 2 us under 100 uA (CI run 26, ``park_load``)
    :header-rows: 1
 
    * - Figure
@@ -398,20 +404,20 @@ parked pump, since RUN0 holds every phase output low.
      - 0.93 V
      - 0.65 V
    * - junction current into the OUT n-well, peak / mean
-     - 35.8 / 18.3 uA
-     - 47.4 / 20.5 uA
-     - 27.0 / 13.0 uA
+     - 35.7 / 18.3 uA
+     - 47.3 / 20.5 uA
+     - 26.7 / 12.9 uA
    * - junction current into the V2 n-wells, peak / mean
      - 0.4 / 0.06 uA
      - 1.2 / 0.22 uA
-     - 1.3 / 0.26 uA
+     - 1.3 / 0.25 uA
    * - largest forward bias at the restart that follows
      - 0.88 V
      - 0.95 V
      - 0.72 V
    * - worst stress of the pump's devices
      - 1.072 x VDD
-     - 1.086 x VDD
+     - 1.084 x VDD
      - 1.073 x VDD
 
 The rest of the load current reaches OUT through device channels, which the bench does not split
@@ -428,7 +434,7 @@ After an EN pulse the control holds the pump at rest for 8 clocks (165 to 176 ns
 while the discharge block returns the rails, and then the soft start ramps again. Every restart
 deck pulses EN low for 200 ns.
 
-.. list-table:: Restarts (CI run 22)
+.. list-table:: Restarts (CI run 26)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -445,19 +451,19 @@ deck pulses EN low for 200 ns.
      - 0.44 / 0.46 / 0.35 V
      - 0.56 / 0.62 / 0.48 V
    * - restart_lo, low range, 20 uA
-     - 1.072 / 1.082 / 1.084
+     - 1.072 / 1.081 / 1.084
      - 0.44 / 0.46 / 0.36 V
      - 0.52 / 0.54 / 0.44 V
    * - restart_bleed, EN raised in the low range while the rails return, then RNG high
-     - 1.072 / 1.085 / 1.084
+     - 1.072 / 1.084 / 1.084
      - 0.44 / 0.46 / 0.35 V
      - 0.53 / 0.60 / 0.44 V
    * - restart_load_p1, 100 uA
-     - 1.072 / 1.086 / 1.073
+     - 1.072 / 1.084 / 1.073
      - 0.60 / 0.95 / 0.39 V
      - 0.16 / -0.09 / 0.24 V
    * - restart_load_p2, 100 uA
-     - 1.072 / 1.084 / 1.074
+     - 1.072 / 1.083 / 1.074
      - 0.59 / 0.95 / 0.35 V
      - 0.19 / -0.06 / 0.25 V
 
@@ -476,7 +482,7 @@ The worst \|Vgs\|, \|Vgd\| and \|Vds\| of each device class over the ``stress`` 
 zero under 100 uA, range changes at 100 and 20 uA, power-down), and the highest junction-to-
 substrate voltage (drain or source of an NMOS, n-well of a PMOS). The forward column covers the
 whole deck, the VDD ramp before EN rises included, which the forward-bias rows leave out.
-Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
+Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 26.
 
 .. list-table:: Stress map at tt (VDD 1.20 V)
    :header-rows: 1
@@ -518,7 +524,7 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
      - 28
      - 1.254
      - 1.253
-     - 1.218
+     - 1.219
      - 1.045
      - 3.560
      - 0.311
@@ -528,16 +534,32 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
      - 1.244
      - 1.244
      - 1.036
-     - 3.577
-     - 0.210
+     - 3.576
+     - 0.209
    * - discharge, PMOS
      - 15
-     - 1.286
+     - 1.281
      - 1.240
      - 1.245
-     - 1.071
+     - 1.067
      - 3.566
      - 0.320
+   * - divider, NMOS
+     - 1
+     - 1.230
+     - 1.229
+     - 1.230
+     - 1.025
+     - 1.230
+     - 0.058
+   * - divider, PMOS
+     - 1
+     - 1.219
+     - 1.215
+     - 1.102
+     - 1.016
+     - 1.201
+     - 0.011
    * - doubler cells, NMOS
      - 6
      - 1.204
@@ -558,9 +580,9 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
      - 8
      - 1.255
      - 1.253
-     - 1.235
+     - 1.234
      - 1.045
-     - 1.235
+     - 1.234
      - 0.111
    * - doubler drivers, PMOS
      - 8
@@ -569,23 +591,23 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
      - 1.222
      - 1.045
      - 1.200
-     - 0.035
+     - 0.034
    * - error amplifier, NMOS
      - 29
-     - 1.213
-     - 1.264
+     - 1.211
+     - 1.263
      - 1.203
-     - 1.054
-     - 1.213
+     - 1.053
+     - 1.211
      - 0.065
    * - error amplifier, PMOS
      - 23
      - 1.228
-     - 1.264
+     - 1.263
      - 1.265
      - 1.054
      - 1.200
-     - 0.013
+     - 0.011
    * - phase generator, NMOS
      - 56
      - 1.266
@@ -609,13 +631,13 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
      - 1.286
      - 1.071
      - 1.286
-     - 0.070
+     - 0.069
    * - soft start, PMOS
      - 10
-     - 1.231
-     - 1.239
+     - 1.229
+     - 1.237
      - 1.228
-     - 1.032
+     - 1.031
      - 1.200
      - 0.086
 
@@ -654,7 +676,7 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
      - 1.114
      - 1.056
      - 3.235
-     - 0.173
+     - 0.172
    * - core (extracted: tripler cells and drivers), PMOS
      - 28
      - 1.137
@@ -665,20 +687,36 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
      - 0.470
    * - discharge, NMOS
      - 9
-     - 1.118
-     - 1.119
-     - 1.150
-     - 1.065
-     - 3.226
+     - 1.120
+     - 1.120
+     - 1.148
+     - 1.063
+     - 3.223
      - 0.329
    * - discharge, PMOS
      - 15
-     - 1.154
-     - 1.119
-     - 1.171
-     - 1.085
+     - 1.151
+     - 1.120
+     - 1.169
+     - 1.083
      - 3.214
      - 0.388
+   * - divider, NMOS
+     - 1
+     - 1.108
+     - 1.108
+     - 1.121
+     - 1.038
+     - 1.121
+     - 0.063
+   * - divider, PMOS
+     - 1
+     - 1.099
+     - 1.096
+     - 1.034
+     - 1.018
+     - 1.080
+     - 0.010
    * - doubler cells, NMOS
      - 6
      - 1.092
@@ -713,17 +751,17 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
      - 0.045
    * - error amplifier, NMOS
      - 29
-     - 1.093
+     - 1.091
      - 1.128
-     - 1.086
-     - 1.045
-     - 1.093
-     - 0.049
+     - 1.085
+     - 1.044
+     - 1.091
+     - 0.048
    * - error amplifier, PMOS
      - 23
-     - 1.103
+     - 1.099
      - 1.128
-     - 1.129
+     - 1.128
      - 1.045
      - 1.080
      - 0.203
@@ -734,7 +772,7 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
      - 1.174
      - 1.087
      - 1.174
-     - 0.086
+     - 0.082
    * - phase generator, PMOS
      - 64
      - 1.161
@@ -750,13 +788,13 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
      - 1.161
      - 1.075
      - 1.161
-     - 0.067
+     - 0.066
    * - soft start, PMOS
      - 10
-     - 1.129
+     - 1.128
      - 1.122
-     - 1.108
-     - 1.045
+     - 1.106
+     - 1.044
      - 1.080
      - 0.081
 
@@ -810,16 +848,32 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
      - 1.367
      - 1.367
      - 1.036
-     - 3.921
-     - 0.078
+     - 3.920
+     - 0.076
    * - discharge, PMOS
      - 15
-     - 1.404
+     - 1.396
      - 1.362
      - 1.362
-     - 1.063
+     - 1.058
      - 3.915
-     - 0.166
+     - 0.159
+   * - divider, NMOS
+     - 1
+     - 1.354
+     - 1.354
+     - 1.331
+     - 1.026
+     - 1.331
+     - 0.040
+   * - divider, PMOS
+     - 1
+     - 1.333
+     - 1.336
+     - 1.165
+     - 1.012
+     - 1.322
+     - 0.015
    * - doubler cells, NMOS
      - 6
      - 1.315
@@ -841,12 +895,12 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
      - 1.358
      - 1.388
      - 1.346
-     - 1.051
+     - 1.052
      - 1.346
      - 0.109
    * - doubler drivers, PMOS
      - 8
-     - 1.389
+     - 1.390
      - 1.388
      - 1.336
      - 1.053
@@ -854,20 +908,20 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
      - 0.026
    * - error amplifier, NMOS
      - 29
-     - 1.333
-     - 1.414
+     - 1.331
+     - 1.412
      - 1.323
-     - 1.071
-     - 1.354
-     - 0.095
+     - 1.070
+     - 1.331
+     - 0.094
    * - error amplifier, PMOS
      - 23
      - 1.344
+     - 1.412
      - 1.414
-     - 1.415
-     - 1.072
+     - 1.071
      - 1.320
-     - 0.034
+     - 0.011
    * - phase generator, NMOS
      - 56
      - 1.380
@@ -880,24 +934,24 @@ Generated by ``scripts/stress_map.py --rst`` from the runs of CI run 22.
      - 64
      - 1.373
      - 1.389
-     - 1.389
+     - 1.390
      - 1.053
      - 1.320
      - 0.061
    * - soft start, NMOS
      - 11
-     - 1.378
      - 1.377
-     - 1.378
+     - 1.377
+     - 1.377
      - 1.044
-     - 1.378
-     - 0.071
+     - 1.377
+     - 0.070
    * - soft start, PMOS
      - 10
      - 1.343
-     - 1.360
+     - 1.358
      - 1.343
-     - 1.031
+     - 1.029
      - 1.320
      - 0.058
 
@@ -924,7 +978,7 @@ with FB then held on VDD (Power-down and bleed-down). It draws 1.1 uA from OUT i
 of output and 0.46 points of efficiency at tt and 100 uA (CI run 22 against CI run 19, commit
 5506def, before the regulated mode's blocks). The amplifier alone, in its block benches:
 
-.. list-table:: Error amplifier (CI run 22)
+.. list-table:: Error amplifier (CI run 26)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -965,7 +1019,7 @@ of output and 0.46 points of efficiency at tt and 100 uA (CI run 22 against CI r
      - 288 nA
    * - OUT-referred error with mismatch, 8 fixed-seed samples
      - within 2%
-     - 0.24 to 1.31%
+     - 0.20 to 1.27%
      -
      -
 
@@ -979,7 +1033,7 @@ through the kit's stock OpenROAD flow, and the whole-pump benches simulate the t
 routed netlist, with the flow's port buffers, clock tree and one hold buffer. Through them run0
 and run1 leave about 411 ps after CLK rises at tt, 200 ps later than from the plain synthesis.
 
-.. list-table:: Control logic (CI run 22)
+.. list-table:: Control logic (CI run 26)
    :header-rows: 1
 
    * - Figure
@@ -1013,7 +1067,7 @@ Area
 
 The core is drawn (`make layout`): 226.985 um by 134.585 um, 0.0306 mm2, with its four flying
 capacitors as 4.5 pF units in a common-centroid array and the OUT n-wells ringed by substrate
-ties. It is DRC clean in the kit's deck and matches its schematic in LVS (CI run 22). The other
+ties. It is DRC clean in the kit's deck and matches its schematic in LVS (CI run 26). The other
 blocks are not drawn. Their capacitors alone take 0.078 mm2 of cap_cmim (four 9 pF doubler
 halves, the 22 pF V2 reservoir, the 40 pF output capacitor and the 20 pF VDRV reservoir), so the
 whole IP is estimated at about 0.11 to 0.12 mm2. The routed control is 521 um2 of cells in a

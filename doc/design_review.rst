@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation (R1 to R8), a second
 reading added two cases (S1, S2), and the first whole-pump circuit was reviewed from its own
 netlists and waveforms (R9 to R16). C1 and C2 are the cases that we worked through when the
-soft start gained its ramp floor and the rest count was halved, and C3 the case of the routed
-control netlist, after the review. R17 to R21 come from the review of the plan for the
+soft start gained its ramp floor and the rest count was halved, C3 the case of the routed
+control netlist, after the review, and C4 the rails at rest once the divider was in. R17 to R21 come from the review of the plan for the
 regulated mode and the open rows; the regulated mode's blocks and block benches are built, its whole-pump benches not yet. Each finding below has its failing case, its severity, the
 fix that the design carries, and the run that covers it. "CI run 4" is the CI run of commit
 bf5ad6f in a fresh clone with the core drawn and extracted, the first with the soft start's
@@ -222,6 +222,11 @@ Everything else is the hand estimate of the review.
      - ``phasegen`` rows in CI run 7 (R12). The stress row before and after, ``make stress
        CORNER=tt``: 1.331 (CI run 6, plain synthesis) and 1.319 VDD (the tree of commit ad61832), the
        pump's devices 1.0740 and 1.0739, forward bias 0.4595 and 0.4593 V.
+   * - C4
+     - With EN low the divider's string to VSS held OUT 0.45 V under VDD at tt.
+     - medium
+     - The foot opens and FB is held on VDD while RUN0 is low.
+     - ``rest_out`` and ``rest_v2`` at every corner, CI run 26 (commit 78991d0).
 
    * - R17
      - VREF at 0.55 V at slow leaves an input pair fed from VDD about 0.1 V of headroom for its

@@ -704,3 +704,19 @@ brings OUT within 10 mV of VDD 415 / 556 / 231 us after EN falls, against 731 / 
 before the divider, with the pump's devices within 1.072 / 1.080 / 1.083 x VDD. The foot's
 on-resistance moves the divider's ratio by +0.04% (``erramp_offset`` at tt, 8 samples: 0.20 to
 1.27% against 0.24 to 1.31%).
+
+A planted fault whose rest run gave no value
+--------------------------------------------
+
+CI run 25 (commit 2bd2141) did not count the divider fault (its RUN0 and VDD pins swapped at the
+top level) as caught. At tt and fast the ``rest`` bench put OUT 450 and 257 mV under VDD, but at
+slow the post step stopped on its settled check, since both rails were still falling at 2 ms, and
+signoff takes a run with no value as an error, not a catch.
+
+Cause. The post step failed a run whose rails moved more than 1 mV between the halves of the last
+0.5 ms, so an unsettled run printed no offset at all.
+
+Fix. The drift is a figure with its own row (``rest_drift``, at most 1 mV), and the post step
+prints the offsets either way. In CI run 26 (commit 78991d0) the fault gave OUT 450 / 393 / 257 mV
+under VDD at tt / slow / fast and was caught by ``rest_out``, and the mended circuit's drift was
+at most 0.07 mV.

@@ -15,6 +15,7 @@ CLASSES = [
     ("phase generator", r"^xdut\.xpg\."),
     ("soft start", r"^xdut\.xss\."),
     ("error amplifier", r"^xdut\.xea\."),
+    ("divider", r"^xdut\.xdiv\."),
     ("discharge", r"^xdut\.xdis\."),
     ("doubler drivers", r"^xdut\.xd[ab][01]\."),
     ("doubler cells", r"^xdut\.xdbl[01]\."),

@@ -56,9 +56,11 @@ may change only while EN is low.
 | discharge | `spice/discharge.sp` | RUN0 OUT V2 VDD VSS |
 | ledrail | `spice/ledrail.sp` | CLK EN RNG REG VREF OUT VDD VSS |
 
-The control holds run0 low for 8 clocks after EN rises. With the 200 ns or more that EN is
-low, that covers the return of the rails to within about 0.5 V of rest, and it keeps short the
-time that a load draws on OUT alone. The soft start lifts VDRV at once to about one NMOS
+The control holds run0 low for 8 clocks after EN rises. After the 200 ns or more that EN is
+low and those 8 clocks, the discharge block has brought OUT to within 0.44 to 0.62 V of V2 and V2
+to within 0.41 to 0.60 V of VDD (restart decks at no load and 20 uA, CI run 26), and the count
+keeps short the time that a load draws on OUT alone. Held low for longer, both rails come to rest
+within 1 mV of VDD (rest bench, below). The soft start lifts VDRV at once to about one NMOS
 threshold, where the cells begin to deliver, and ramps it from there to VDD in about 0.5 us. It
 reports DONE once its ramp has finished. Until then slice 1 keeps
 switching whatever RNG says, so it never enters its hold with a node on the wrong rail. The top level
@@ -68,15 +70,18 @@ supply current by block.
 
 ## Results
 
-The figures come from CI run 22: `.ci/run` in a fresh clone of commit 9bb46fc on 2026-12-26, with
+The figures come from CI run 26: `.ci/run` in a fresh clone of commit 78991d0 on 2026-12-26, with
 an empty HOME, the core drawn, extracted by signoff and simulated in place of its schematic in
 every whole-pump bench, and the control logic as the transistors of its routed netlist. Both of its
-sign-off runs ended `SIGNOFF OPEN`, with only the rows of `signoff/pending` failed, and CI run 21
-on commit 8cc390d, with the same circuits and benches, gave every row value the same. These are the
-first green runs with the regulated mode's blocks in the top level and REG tied low: the divider's
-1.1 uA from OUT costs 1.3 mV of output and 0.46 points of efficiency at tt against CI run 19
-(3.4344 V and 64.00% against 3.4357 V and 64.46%), and the model, which does not carry the divider
-yet, moved from 0.19% to 0.23%. Corners are
+sign-off runs ended `SIGNOFF OPEN`, with only the rows of `signoff/pending` failed. It is the first
+run with the divider's foot switch, which opens the divider while RUN0 is low. Of the figures that
+this table gave before from CI run 22 (commit 9bb46fc), only the pump's devices at slow (1.081 to
+1.084 against 1.082 to 1.086) and erramp_offset_pct (0.20 to 1.27% against 0.24 to 1.31%, the
+foot's on-resistance moving the divider's ratio by +0.04%) changed in the digits shown, and the
+ripple with mismatch is now given to two decimals. The divider's 1.1 uA from OUT
+while the pump runs costs 1.3 mV of output and 0.46 points of efficiency at tt against CI run 19
+(3.4344 V and 64.00% against 3.4357 V and 64.46%), and the model, which does not carry that load,
+moved from 0.19% to 0.23%. Corners are
 tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res wcs, cap bcs) and fast (ff, 1.32 V, 125 C, res
 bcs, cap wcs). A row marked at 1.08 V runs each corner at VDD 1.08 V. Every figure is on the
 transistors with the extracted core and the other analog blocks as schematics, except the
@@ -91,7 +96,7 @@ model's, which say so.
 | stress, worst \|Vgs\|, \|Vgd\|, \|Vds\| over VDD, all devices | at most 1.1 | 1.319 | 1.412 | 1.204 | pending, set by the kit's flip-flop |
 | ripple_hi, 100 uA | at most 40 mV | 7.1 mV | 6.4 mV | 8.0 mV | met |
 | ripple_lo, 20 uA | at most 40 mV | 1.9 mV | 1.6 mV | 2.5 mV | met |
-| ripple_mismatch, 8 fixed-seed samples | at most 40 mV | 6.9 to 7.3 mV | | | met |
+| ripple_mismatch, 8 fixed-seed samples | at most 40 mV | 6.97 to 7.24 mV | | | met |
 | rise, zero to 90% under 100 uA | at most 3 us | 0.88 us | 1.27 us | 0.66 us | met |
 | efficiency at 100 uA | at least 60% | 64.0% | | | met |
 | power, supply at 100 uA | at most 1.0 mW | 0.537 mW | | | met |
@@ -110,20 +115,23 @@ Rows of the project's own:
 | phase_shortest, shortest phase pulse around every decision point but RUN0 rising | at least 9.5 ns | 10.009 ns | 9.998 ns | 9.986 ns | met |
 | phase_overlap | at most 50 ps | 17.1 ps | 32.7 ps | 14.5 ps | met |
 | phase_misses | 0 | 0 | 0 | 0 | met |
-| pump_stress (pump devices over VDD), start-up, range and power-down deck | at most 1.1 | 1.071 | 1.085 | 1.084 | met |
-| pump_*, restart and park decks | at most 1.1 | 1.072 | 1.082 to 1.086 | 1.073 to 1.084 | met |
+| pump_stress (pump devices over VDD), start-up, range and power-down deck | at most 1.1 | 1.071 | 1.083 | 1.084 | met |
+| pump_*, restart and park decks | at most 1.1 | 1.072 | 1.081 to 1.084 | 1.073 to 1.084 | met |
 | phase_stress and phase_* (phase generator devices over VDD), every stress, restart and park deck | at most 1.1 | 1.055 | 1.081 to 1.087 | 1.051 to 1.053 | met |
 | forward_*, no-load restarts, EN raised during the return, low-range restart | at most 0.5 V | 0.35 to 0.44 V | 0.43 to 0.46 V | 0.24 to 0.36 V | met |
 | forward_stress, start-up from zero under 100 uA | at most 0.5 V | 0.44 V | 0.47 V | 0.36 V | met |
 | forward_restart_load_p1, p2, 200 ns EN pulse under 100 uA | at most 0.5 V | 0.59 to 0.60 V | 0.95 V | 0.35 to 0.39 V | out of reach at tt and slow, pending |
 | forward_park_load, the restart after 2 us parked under 100 uA | at most 0.5 V | 0.88 V | 0.95 V | 0.72 V | out of reach, pending |
+| rest_out, OUT less VDD with EN held low 2 ms from power-up, no load, CLK stopped | within 50 mV | -0.52 mV | -0.26 mV | -0.10 mV | met |
+| rest_v2, V2 less VDD in the same run | within 50 mV | -0.51 mV | -0.35 mV | -0.05 mV | met |
+| rest_drift, larger move of OUT or V2 between the halves of that run's last 0.5 ms | at most 1 mV | 0.05 mV | 0.07 mV | 0.00 mV | met |
 | layout rules (LU.b, wide-metal spacing) on the drawn core | 0 violations | 0 | | | met |
 | erramp_gain_db, DC gain FB to VDRV with the soft start's header, the worse of full and light load | at least 60 dB | 74.5 dB | 69.2 dB | 61.0 dB | met |
 | erramp_pm_deg, phase margin of the block loop, VDRV fed back through a rhigh divider | at least 60 degrees | 69.5 | 63.8 | 61.5 | met |
 | erramp_iref_ua, reference current | 0.1 to 0.6 uA | 0.217 uA | 0.133 uA | 0.449 uA | met |
 | erramp_start_ns, reference start from RUN0's rise | at most 200 ns | 0.8 ns | 30.0 ns | 0.6 ns | met |
 | erramp_supply_ua, supply while enabled | at most 5 uA | 1.81 uA | 1.41 uA | 3.33 uA | met |
-| erramp_offset_pct, OUT-referred error, 8 fixed-seed samples | within 2% | 0.24 to 1.31% | | | met |
+| erramp_offset_pct, OUT-referred error, 8 fixed-seed samples | within 2% | 0.20 to 1.27% | | | met |
 | reg_error_pct, reg_ripple_mv, reg_droop_mv, reg_overshoot_pct, reg_recover_us | 2%, 40 mV, 150 mV, 10%, 10 us | | | | not built, pending |
 
 The phase generator's devices came within 1.1 x VDD in this landing (1.215 x VDD at tt before,
@@ -144,7 +152,10 @@ um channels (`tests/faults/predriver_long_channel.patch`) by efficiency, and the
 supply rails too close (`tests/faults/in_rails_close.patch`) by DRC. erramp's input pair with FB
 and VREF swapped (`tests/faults/erramp_pair_swapped.patch`) is caught by erramp_pm_deg in CI runs
 21 and 22: the block loop then finds no locked operating point at tt and slow and no loop crossover at
-fast, so the bench gives no margin at any corner. The predriver fault also moves the model: its
+fast, so the bench gives no margin at any corner. The divider's RUN0 and VDD pins swapped at the
+top level (`tests/faults/divider_pins_swapped.patch`), which keeps its foot closed while the pump is
+stopped, is caught by rest_out in CI run 26: OUT rests 450 / 393 / 257 mV under VDD at tt / slow /
+fast, and at slow it is still falling at 2 ms. Every other fault is caught in CI run 26 as well. The predriver fault also moves the model: its
 doubler loss grows from 0.019 to 0.046 of f C VDD (`make model CORNER=tt` on a patched copy of
 commit ad61832: efficiency 56.2%, OUT 3.404 V). A slip tried first for the model fault, the
 doubler's selector PMOS at 0.8 um instead of 8 um, tripled the model's R2 (612 to 1879 ohm at tt)
@@ -174,6 +185,8 @@ gave no efficiency. The steady benches now run on to 1 us when OUT has not settl
 | CI run 22, documents only changed since CI run 21 | 9bb46fc | 1614 s (core 180 s, ledrail 1559 s) | 176.5 min |
 | CI run 23, documents and the stress map's classes only changed since CI run 22 | 5118d62 | 1569 s (core 178 s, ledrail 1510 s) | 173.3 min |
 | CI run 24, the settled-window check shared by the regulated figures | a9e9b5d | 1619 s (core 176 s, ledrail 1560 s) | 175.8 min |
+| CI run 25, `SIGNOFF FAIL` (lock: the locked stress row's records not yet copied; faults: the divider fault's rest run at slow gave no value) | 2bd2141 | 2527 s (core 255 s, ledrail 2441 s) | 254.3 min |
+| CI run 26, past both budgets on a slower host (below) | 78991d0 | 2916 s (core 281 s, ledrail 2831 s) | 300.3 min |
 
 CI runs 9 to 19 used 8 cores with no other simulation beside them, and runs 20 and 21 had two
 ngspice runs of the regulated start-up beside them for most of their time. Runs 10 to 12 gave the
@@ -193,7 +206,19 @@ more: run 22, on a quiet host (0.3% steal), took real 26 min 54 s, user 175 min 
 s, which leaves 23.5 CPU minutes and 3.1 minutes of wall time under the budgets. Run 23 took real
 26 min 9 s and user 172 min 17 s, and run 24, the last before this landing, real 26 min 59 s and
 user 174 min 46 s, both with the same row values (0.3% steal). The regulated whole-pump benches do
-not fit in that room with the control as transistors (Regulated mode, below). The CPU time is the
+not fit in that room with the control as transistors (Regulated mode, below).
+
+Runs 25 and 26 went past both budgets (real 42 min 6 s and 48 min 36 s, user 252 min 48 s and 298
+min 38 s, under 0.1% steal) on a host that runs the same decks far more slowly with every core
+busy: the `hi` deck at tt took 197 s of CPU in run 25 and 236 s in run 26, against 123 s in run 15.
+The landing's own change costs little. Run side by side on this host (`signoff sim`, two or four
+decks at once), commit 159af3e and the tree of this landing took 151.5 and 146.7 s for `hi` at
+tt, 145.4 and 135.0 s for `hi` at tt and 1.08 V, 160.6 and 166.6 s for `restart_p1` at tt and
+495 and 515 s for `startup` at tt, with the same figures, and the rest bench adds about 6 s a
+corner and its fault as much again. Bringing CI back inside both budgets on a host like this one
+needs the levers that the plan names for the regulated benches (the control at gate level in the
+decks that read no control figure, a looser tolerance where no stress is read); they are not in
+this landing. The CPU time is the
 user and system time of every process that `.ci/run` started, which it prints at the end, and each
 configuration's log ends with its own wall and CPU time. The benches now run only as long as their
 figures need: the restart decks stop about 0.4 us after the release, the parked-under-load deck
@@ -212,7 +237,8 @@ in the kit's deck and matched by LVS (34 devices, 9 ports).
 
 ![Core layout](doc/core_layout.png)
 
-The whole pump has 551 devices, of which 324 are the control's routed netlist. `signoff/pending`,
+The whole pump has 619 MOS devices (the `devices` figure of every whole-pump bench in CI run 26),
+of which 324 are the control's routed netlist. `signoff/pending`,
 `doc/design_review.rst` and `doc/failures.rst` give the causes of every open row. The crossing
 corners are in `doc/crossings.rst`, from `make crossings` on commit 5051605, before the routed
 control.
