@@ -11,7 +11,7 @@ XRL FB FOOT VSS rhigh w=0.5u l=200u
 * A string left on to VSS while the pump is stopped drains both rails below VDD against the
 * bleeder, and a string left open lets FB follow OUT to 3 VDD at erramp's input. So with RUN0
 * low the foot opens and FB is held on VDD, where the string settles at the rails' rest level.
-XMF FOOT RUN0 VSS VSS sg13_lv_nmos w=2u l=0.13u   ; about 1.5 kohm at slow, 0.2% of the lower unit
+XMF FOOT RUN0 VSS VSS sg13_lv_nmos w=2u l=0.13u   ; its on-resistance moves the ratio by +0.04% at tt
 XMH FB RUN0 VDD VDD sg13_lv_pmos w=0.5u l=0.5u    ; carries 1 uA at most, long to keep its leakage out of FB
 
 .ends divider
